@@ -1,0 +1,167 @@
+# Calibrate bench: receive-state .sp at every code, the calibration transient
+# with zaptrel_cal co-simulated in Icarus, then .sp of both states at the code
+# the logic chose. Run by signoff once per corner and sample.
+
+source [file join [file dirname [info script]] common.tcl]
+
+# SETTINGS
+set band_start 24e9
+set band_stop 30e9
+set band_points 25
+set wide_start 14e9
+set wide_stop 42e9
+set wide_points 113
+set tone_freq 27e9
+set tone_dbm -10.0
+set reset_code 4
+set tran_stop 560e-9
+set settle_after_done 4e-9
+set tone_window 5e-9
+set vthr_volts 0.40
+set vthr_ohms 200
+
+set dir [bench::run_dir]
+set vdd [bench::env_value SIGNOFF_VDD]
+set vddh [bench::env_value SIGNOFF_VDDH]
+
+# CODE SWEEP, RECEIVE STATE
+set sweep_body {
+.control
+set num_threads=1
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code = $code
+  reset
+  sp lin BAND_POINTS BAND_START BAND_STOP 0
+  wrs2p band$code
+  sp lin WIDE_POINTS WIDE_START WIDE_STOP 0
+  wrs2p wide$code
+end
+.endc
+}
+set sweep_body [string map [list BAND_POINTS $band_points BAND_START $band_start \
+    BAND_STOP $band_stop WIDE_POINTS $wide_points WIDE_START $wide_start \
+    WIDE_STOP $wide_stop] $sweep_body]
+bench::write_deck sweep.sp "code sweep, receive state" \
+    [bench::sp_fixture rx 0 code] $sweep_body
+bench::ngspice sweep.sp
+
+set losses {}
+foreach code {0 1 2 3 4 5 6 7} {
+    set band [meas::read_s2p [file join $dir band$code] $band_start $band_stop $band_points]
+    dict set losses $code [meas::loss_at $band 1 2 $tone_freq]
+}
+set code_best [meas::best_code $losses]
+
+# CALIBRATION TRANSIENT
+set logic_vvp [file join $bench::root build rtl zaptrel_cal_cosim.vvp]
+if {![file exists $logic_vvp]} {
+    meas::Fail "compiled logic $logic_vvp is missing (make rtl)"
+}
+set vcd [file join $dir calibration.vcd]
+bench::write_deck cal.sp "calibration transient" \
+    [bench::calibration_fixture $logic_vvp $vcd $tone_dbm $tone_freq $vthr_volts $vthr_ohms] \
+    [string map [list TSTOP $tran_stop] {
+.control
+set num_threads=1
+* XSPICE bridges would cut trtol to 1 and halve the step
+set xtrtol=7
+tran 3p TSTOP 0 3p
+wrdata cal_rx.dat v(rx)
+wrdata cal_logic.dat v(busy) v(done) v(err) v(dcode_rx0) v(dcode_rx1) v(dcode_rx2)
+wrdata cal_supply.dat i(vdd_ip) i(vddh_ip)
+.endc
+}]
+bench::ngspice cal.sp
+
+set logic [meas::read_wrdata [file join $dir cal_logic.dat] 6]
+set times [dict get $logic time]
+set busy_rise [bench::first_crossing $times [lindex [dict get $logic vectors] 0] [expr {$vdd / 2}] rise]
+set done_rise [bench::first_crossing $times [lindex [dict get $logic vectors] 1] [expr {$vdd / 2}] rise]
+set err_level [bench::level_at $times [lindex [dict get $logic vectors] 2] $done_rise $vdd]
+set code_cal 0
+foreach bit {0 1 2} column {3 4 5} {
+    set level [bench::level_at $times [lindex [dict get $logic vectors] $column] \
+        [expr {$done_rise + $settle_after_done}] $vdd]
+    incr code_cal [expr {$level << $bit}]
+}
+
+# Received tone after the calibration
+set rx [meas::read_wrdata [file join $dir cal_rx.dat] 1]
+set t0 [expr {$done_rise + $settle_after_done}]
+set periods [expr {int($tone_window * $tone_freq)}]
+set t1 [expr {$t0 + $periods / $tone_freq}]
+if {$t1 > [lindex [dict get $rx time] end]} {
+    meas::Fail "transient ends before the received tone window ($t1 s)"
+}
+set tone [meas::tone [dict get $rx time] [lindex [dict get $rx vectors] 0] $tone_freq $t0 $t1]
+set rx_tone_dbm [meas::dbm [lindex $tone 0] 50.0]
+set rx_tone_loss [expr {$tone_dbm - $rx_tone_dbm}]
+
+# Supply current over the calibration, analog rails
+set supply [meas::read_wrdata [file join $dir cal_supply.dat] 2]
+set stimes [dict get $supply time]
+set ivdd [meas::average $stimes [lindex [dict get $supply vectors] 0] $busy_rise $done_rise]
+set ivddh [meas::average $stimes [lindex [dict get $supply vectors] 1] $busy_rise $done_rise]
+set analog_ua [expr {-1e6 * ($ivdd + $ivddh)}]
+
+# Logic current, estimated from a Yosys mapping with this run's activity
+set logic_out [bench::logic_current $bench::root $vcd $busy_rise $done_rise]
+set logic_ua [dict get $logic_out logic_current_ua]
+
+# BOTH STATES AT THE CHOSEN CODE
+set final_body [string map [list BAND_POINTS $band_points BAND_START $band_start \
+    BAND_STOP $band_stop] {
+.control
+set num_threads=1
+sp lin BAND_POINTS BAND_START BAND_STOP 0
+wrs2p final.s2p
+.endc
+}]
+bench::write_deck final_rx.sp "receive state at the calibrated code" \
+    [bench::sp_fixture rx $code_cal code] [string map {final.s2p final_rx.s2p} $final_body]
+bench::write_deck final_iso.sp "transmit state, antenna to receive port" \
+    [bench::sp_fixture rx $code_cal code 1] [string map {final.s2p final_iso.s2p} $final_body]
+bench::write_deck final_tx.sp "transmit state, antenna to transmit port" \
+    [bench::sp_fixture tx $code_cal code 1] [string map {final.s2p final_tx.s2p} $final_body]
+foreach deck {final_rx.sp final_iso.sp final_tx.sp} {
+    bench::ngspice $deck
+}
+set rx_data [meas::read_s2p [file join $dir final_rx.s2p] $band_start $band_stop $band_points]
+set iso_data [meas::read_s2p [file join $dir final_iso.s2p] $band_start $band_stop $band_points]
+set tx_data [meas::read_s2p [file join $dir final_tx.s2p] $band_start $band_stop $band_points]
+
+set rx_il_max [meas::worst_loss $rx_data 1 2 $band_start $band_stop]
+set iso_min [meas::isolation $iso_data 1 2 $band_start $band_stop]
+set ant_rl_rx [meas::return_loss $rx_data 1 $band_start $band_stop]
+set ant_rl_tx [meas::return_loss $tx_data 1 $band_start $band_stop]
+set ant_rl_min [expr {min($ant_rl_rx, $ant_rl_tx)}]
+set tx_il_max [meas::worst_loss $tx_data 2 1 $band_start $band_stop]
+
+# Centre frequency before (reset code) and after the calibration
+set wide_before [meas::read_s2p [file join $dir wide$reset_code] $wide_start $wide_stop $wide_points]
+set wide_after [meas::read_s2p [file join $dir wide$code_cal] $wide_start $wide_stop $wide_points]
+set f0_before [expr {([meas::centre_freq $wide_before 1 2] - $tone_freq) / 1e6}]
+set f0_after [expr {([meas::centre_freq $wide_after 1 2] - $tone_freq) / 1e6}]
+
+# FIGURES
+meas::print rx_il_max_db $rx_il_max
+meas::print iso_min_db $iso_min
+meas::print ant_rl_min_db $ant_rl_min
+meas::print tx_il_max_db $tx_il_max
+foreach code {0 1 2 3 4 5 6 7} {
+    meas::print loss_27g_code${code}_db [dict get $losses $code]
+}
+meas::print code_best $code_best
+meas::print code_cal $code_cal
+meas::print code_error [meas::code_error $code_cal $code_best]
+meas::print contrast_db [meas::code_contrast $losses]
+meas::print cal_err $err_level
+meas::print cal_time_ns [expr {($done_rise - $busy_rise) * 1e9}]
+meas::print f0_error_before_mhz $f0_before
+meas::print f0_error_after_mhz $f0_after
+meas::print cal_analog_ua $analog_ua
+meas::print cal_logic_ua $logic_ua
+meas::print cal_logic_clock_ua [dict get $logic_out logic_clock_ua]
+puts "note: cal_logic_ua is an estimate from a Yosys mapping of zaptrel_cal without routing, with this run's switching activity"
+meas::print cal_current_ua [expr {$analog_ua + $logic_ua}]
+meas::print rx_tone_loss_db $rx_tone_loss

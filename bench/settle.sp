@@ -1,0 +1,57 @@
+* settle: tx_en edges both ways with a 27 GHz tone at the antenna
+.include $ROOT/spice/zaptrel.spice
+
+* SUPPLIES
+vdd_ip vdd_ip 0 {vdd}
+vddh_ip vddh_ip 0 {vddh}
+
+* CONTROLS
+* Logic levels reach the switch through 1 kohm, the output resistance of a
+* small logic cell, with 50 ps edges.
+* receive state, transmit from 20 ns to 110 ns, reset code 4
+vtxs txs 0 pwl(0 0 20n 0 20.05n {vdd} 110n {vdd} 110.05n 0)
+rtxen txs tx_en 1k
+vlo lo 0 0
+vhi hi 0 {vdd}
+rr0 lo code_rx0 1k
+rr1 lo code_rx1 1k
+rr2 hi code_rx2 1k
+rt0 lo code_tx0 1k
+rt1 lo code_tx1 1k
+rt2 hi code_tx2 1k
+rth0 lo thr0 1k
+rth1 lo thr1 1k
+rth2 lo thr2 1k
+rth3 lo thr3 1k
+rth4 lo thr4 1k
+rth5 hi thr5 1k
+rdr hi det_rst 1k
+
+* CLOCK, 250 MHz with 50 ps edges
+vclks clks 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+rclk clks clk 200
+* comparator output loaded by a logic input
+cdet det 0 3f
+
+* THRESHOLD REFERENCE
+vthrs vthrs 0 0.40
+rthr vthrs vthr 200
+
+* RF PORTS
+* -10 dBm available at the antenna
+vtone src 0 sin(0 0.2 27e9)
+rsrc src ant 50
+rrx rx 0 50
+rtx tx 0 50
+
+xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2
++ thr0 thr1 thr2 thr3 thr4 thr5 det_rst clk vthr det vdd_ip vddh_ip 0 zaptrel
+
+.option method=trap reltol=1e-3
+
+.control
+set num_threads=1
+tran 3p 200n 0 3p
+wrdata settle.dat v(txs) v(rx) v(tx)
+.endc
+.end

@@ -1,0 +1,166 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan, and a second reading of the plan found six more
+cases. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. "Open" means that the cover is
+not built yet and the case stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A flat passband changes the 27 GHz loss by only tenths of a dB between
+       codes, and the curve can be lopsided, so its minimum can sit at an end
+       code.
+     - blocks cal_code
+     - The loss row comes first and the filter is tuned flat. The threshold
+       is a fine DAC found by bisection on the peak. In the first cut the
+       27 GHz loss has a shallow minimum at code 1 to 2 at tt, because the
+       bank's on switches add loss with every code while the wide passband
+       retunes slowly (see doc/notes/bank-loss-slope.md).
+     - calibrate.contrast_db and cal_code at tt; other corners open
+   * - R2
+     - The detector's gain moves 3 to 5 dB over temperature and process, more
+       than a coarse threshold ladder covers.
+     - blocks cal_code
+     - thr[5:0] selects equal-ratio taps of a resistor string from vthr.
+     - cal_code at ss_hot, ss_cold and ff_cold with one vthr (open)
+   * - R3
+     - A window cut off at code 0 or 7 pulls its centre toward code 4.
+     - blocks cal_code
+     - The logic finds the highest threshold with any mark and then sweeps
+       one DAC step lower.
+     - Icarus test, best code at 0, 1, 6 and 7
+   * - R4
+     - Comparator kickback on a slowly settling detector node leaves a
+       residue that depends on the last decision.
+     - blocks cal_code
+     - The detector integrates over the decide clock and is reset in the
+       settle clock. Both comparator inputs carry equal capacitance.
+     - bench detcmp, decisions one third of a step from the trip point
+       after large steps
+   * - R5
+     - Bank drain resistors returned to the supply draw static current.
+     - blocks cal_current
+     - Each drain resistor returns to its bit's complement.
+     - calibrate.cal_analog_ua at tt
+   * - R6
+     - The transmit bank toggles its hv gates during a calibration for no
+       gain.
+     - blocks cal_current
+     - code_tx holds while busy and takes the new code when done rises.
+     - Icarus test (code_tx constant while busy)
+   * - R7
+     - The logic's current is missing from cal_current.
+     - a failing part could pass
+     - calibrate adds an OpenSTA estimate from a Yosys mapping with the
+       run's own VCD. It came out at 441 uA at tt, which misses the row (see
+       doc/notes/cal-current.md).
+     - calibrate.cal_logic_ua; cal_current open
+   * - R8
+     - The isolating transmit arm loads the junction more than planned.
+     - margin on rx_il
+     - The first transmit coupling capacitor is kept at 125 fF, so the on
+       stack loads the junction by Ron times (w C01t) squared.
+     - rx_il at tt; ss_hot open
+   * - R9
+     - A models configuration simulates schematics unless a cell has a layout
+       key.
+     - blocks rx_il, rx_iso
+     - Layout keys come with the drawn cells.
+     - open (rx_cell and tx_cell not drawn)
+   * - R10
+     - Off hv devices exceed 3.63 V at 14 dBm and ff_cold.
+     - damages devices
+     - Off transmit gates rest at vdd instead of 0 V, so the off stack holds
+       vddh minus vdd at DC.
+     - p1db prints hv_vgd_peak_v and hv_vds_peak_v; the ff_cold crossing run
+       is open
+   * - R11
+     - The first sweep starts before the receive arm has settled.
+     - blocks cal_code
+     - A 64 ns hold-off in the receive state.
+     - Icarus test (hold-off length and restart); a calibrate run started
+       right after tx_en falls is open
+   * - R12
+     - vdd at 1.08 V against vddh at 3.63 V is in no corner.
+     - margin on settle
+     - The level shifter's pull-downs (8 um by 0.45 um) are far stronger
+       than its pull-ups (0.5 um by 1 um).
+     - lshift crossing run (open)
+   * - R13
+     - hv bank switches cannot give +/-12 % at Q 25.
+     - transmit loss, no row
+     - The transmit bank has its own budget of +/-9 % at Q 12.
+     - model bench (open)
+   * - R14
+     - The longest run threatens the CI time.
+     - CI time
+     - Four mismatch samples, trapezoidal integration at a 3 ps step, and
+       logic inputs driven through resistors rather than cells. One
+       calibrate run still takes 14.6 minutes of CPU against 12.
+     - CI log, README results; the CPU time is listed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The extracted core has no wire or via resistance, so a resonator's Q
+       and the on resistance read high.
+     - margin on rx_il, rx_iso
+     - The drawn cells will be extracted with resistance on the RF, acg and
+       ground nets, or get series resistors from their squares and vias.
+     - open (cells not drawn)
+   * - S2
+     - Off transmit bank switches with drains at vddh exceed 3.63 V.
+     - damages devices
+     - Off bank drains are pulled to the 1.2 V complement of each bit.
+     - p1db prints the bank switches' stress with the stack's
+   * - S3
+     - The threshold span leaves no room for offset, and a saturated
+       detector gives a wrong code without err.
+     - blocks cal_code
+     - err is set when thr 63 is marked during bisection. The DAC span is
+       sized for gain, loss, tone and offset together. Mismatch seeds at
+       ff_cold and ss_hot are open.
+     - Icarus test (thr 63 marked); corner mismatch open
+   * - S4
+     - The detector cannot tell the settle clock from the decide clock, and
+       det is read a clock early.
+     - blocks cal_code
+     - zaptrel_cal drives det_rst, a port of the switch, high in every settle
+       clock. Code n's det is read one clock after the code advances.
+     - calibrate transient; Icarus test timing model
+   * - S5
+     - A failed recalibration throws away a good code.
+     - degrades rx_il
+     - Any failure restores the code held before start to both arms and sets
+       err. Code 4 stands only if no calibration has succeeded since reset.
+     - Icarus test (failed recalibration after a good one)
+   * - S6
+     - The logic's current leaves out its clock tree and wires.
+     - blocks cal_current
+     - The estimate adds the clock pins, a buffer per eight sinks and 2 fF
+       of wire per sink, and a wire-load model on data nets. The estimate
+       from the routed netlist comes with the flow.
+     - calibrate.cal_logic_clock_ua; routed estimate open
