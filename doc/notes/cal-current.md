@@ -31,3 +31,8 @@ switches sized for a unit Q nearer 15, and gating the clock of the registers
 that change once per sweep. Each changes the logic or the bank's loss slope
 (doc/notes/bank-loss-slope.md), so they are left for the corner work, where
 the calibration contrast is judged at every corner.
+
+## Attempts
+1. Complement inverters of their own in rxdrv (doc/notes/rxdrv-latch.md):
+   analog part 204 to 131 uA, total 649 to 573 uA at tt (calibrate bench,
+   `signoff sim` runs of 2026-12-22 and 2026-12-23, schematic). Still missed.

@@ -32,3 +32,6 @@ The bench's settling run steps from 63, 0, 31, 16, 48 and 33 back to 32, each
 3.5 ns before a decision. The worst error is 0.12 LSB (tt), so the tenth of a
 step is still missed by a little. The string now draws 56 uA from vthr; a
 lower string resistance settles faster but draws more, and was not tried.
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

@@ -18,3 +18,6 @@ resistor and the lowest steps widen by about 2 %.
 The taps are drawn for 0.145 dB. The steps are 0.144 to 0.146 dB at tt, and
 the same head model gives 0.148 dB at most at -40 C. The span falls from 9.3 dB
 to 9.1 dB of vtap.
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

@@ -33,3 +33,6 @@ the detector, 0.77 mV for the comparator with the DAC's kT/C, and 0.30 mV of
 reset kT/C: 2.00 mV rms against 1.57 mV for a third of a step. This is still
 open. About 43 % of the detector's noise power is R3, 33 % the two detector
 devices and 23 % the mirror, so more current alone does not close it.
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

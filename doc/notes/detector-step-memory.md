@@ -29,3 +29,6 @@ The difference fell to 0.35 % (0.5 mV at 150 mV, 70 mV tone, tt). The repeat
 run at tt (eight decisions at +1/3 and eight at -1/3 step, each after a +4 dB
 or -6 dB step) has no wrong decision. The remaining 0.35 % is about a third of
 the margin at 1/3 step and adds to the noise in the decision budget.
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

@@ -21,3 +21,6 @@ added 50 to 60 fF: vtap measured 115 fF at 3 GHz against 58 fF on vdet.
   3.3 um square on vtap against 4.5 um on vdet gives 45 fF and 43 fF.
 - The remaining differential kick within the decision window is below 1 mV
   (see strongarm-kickback.md).
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

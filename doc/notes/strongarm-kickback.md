@@ -29,3 +29,6 @@ its gates through Cgs and Cgd, and nothing cancels that charge.
 The cancellation depends on the input level by about 6 mV per 90 mV of input,
 so a static, level-dependent offset remains. It is the same for every decision
 at a given code and only moves the threshold.
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

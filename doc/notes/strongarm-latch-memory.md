@@ -23,3 +23,6 @@ so the load on x1 and x2 no longer follows the latch.
 We checked it with a +0.1 mV, +0.1 mV, -0.1 mV, -0.1 mV input pattern: all
 eight decisions were right, so history now moves the trip point by less than
 0.1 mV.
+
+## Runs
+Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
