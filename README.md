@@ -80,7 +80,7 @@ Figures of other runs:
 | Decision noise, estimate from .noise | 2.00 mV rms against 1.57 mV for a third of a step | `make detcmp` (tt); missed, listed |
 | DAC settling 3.5 ns after a code change | 0.12 of a step against 0.1 | `make detcmp` (tt); missed, listed |
 | Detector and comparator current | 29.4 uA from vdd, 55.6 uA from vthr | `make detcmp` (tt) |
-| CI wall time | 1221 s (20 min), 1199 s of it in the sign-off spec check | `.ci/run` on a clean clone of the first commit with an empty HOME, 2026-12-23; it ended SIGNOFF OPEN but exited 1, because its last check wanted the verdict alone on the line (mended since) |
+| CI wall time | 1210 s (20 min), 1186 s of it in the sign-off spec check | `.ci/run` on a clean clone with an empty HOME, 2026-12-23, at the commit before this figure was written; it ended SIGNOFF OPEN and exited 0 |
 
 ## Sign-off
 
