@@ -1,14 +1,18 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := rx_cell tx_cell lshift rxdrv detector strongarm
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS := rx_cell tx_cell lshift bankrail rxdrv detector strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/rtl/zaptrel_cal_cosim.vvp
+LAYOUTS := build/layout/rx_cell.gds build/layout/tx_cell.gds
+MERGED := build/layout/rx_cell_merged.spice build/layout/tx_cell_merged.spice
 
 VENV := build/venv
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists rtl test logic-test main detcmp signoff clean
+.PHONY: all setup netlists rtl layouts pictures test logic-test main detcmp signoff cal-tone cal-mismatch crossings clean
 
-all: netlists rtl
+all: netlists rtl layouts
 
 netlists: $(NETLISTS)
 
@@ -22,7 +26,28 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: $(COSIM)
 
-$(COSIM): rtl/zaptrel_cal.sv bench/cosim/zaptrel_cal_cosim.v
+layouts: $(LAYOUTS) $(MERGED)
+
+# The script prints the cell's area and its wiring resistances.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1
+	@grep -E '^(wire_r_|$* area)' build/layout/$*.log
+	@test -s $@
+
+# Extracted netlist with the fingers of each RF device merged
+build/layout/%_merged.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.tcl
+	signoff extract signoff/$*.toml $* --to build/layout/extracted > build/layout/$*_extract.log 2>&1
+	tclsh layout/merge_fingers.tcl build/xschem/$*.spice build/layout/extracted/$*.spice $@
+
+# The layout pictures in doc/ are committed; this remakes them.
+pictures: doc/rx_cell_layout.png doc/tx_cell_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+$(COSIM): rtl/zaptrel_cal.sv rtl/zaptrel_clock_gate.sv rtl/zaptrel_clock_nor.sv bench/cosim/zaptrel_cal_cosim.v
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s zaptrel_cal_cosim -o $@ $^
 
@@ -49,6 +74,18 @@ detcmp: all
 
 signoff: all
 	signoff run signoff/zaptrel.toml
+
+# Records outside CI: calibrate with the tone 3 dB below and above nominal at
+# tt, and under mismatch at the slow hot and fast cold corners
+cal-tone: all
+	signoff sim signoff/zaptrel.toml calibrate --corner tt --samples 0 --at tone=-13,-7 --out build/signoff/cal-tone
+
+cal-mismatch: all
+	signoff sim signoff/zaptrel.toml calibrate --corner ss_hot,ff_cold --samples 4 --out build/signoff/cal-mismatch
+
+# The switch's shortest benches at the crossings of crossing/crossing.toml
+crossings: all
+	signoff sim crossing/crossing.toml settle p1db --corner ss_cold_fast_passives,ff_hot_low_supply,ss_cold_split_supply --out build/signoff/crossings
 
 clean:
 	rm -rf build

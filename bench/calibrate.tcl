@@ -1,7 +1,3 @@
-# Calibrate bench: receive-state .sp at every code, the calibration transient
-# with zaptrel_cal co-simulated in Icarus, then .sp of both states at the code
-# the logic chose. Run by signoff once per corner and sample.
-
 source [file join [file dirname [info script]] common.tcl]
 
 # SETTINGS
@@ -12,50 +8,59 @@ set wide_start 14e9
 set wide_stop 42e9
 set wide_points 113
 set tone_freq 27e9
-set tone_dbm -10.0
+set near_start 26.5e9
+set near_stop 27.5e9
+set tone_dbm -10.0                   ;# nominal; `--at tone=DBM` sets another
 set reset_code 4
-set tran_stop 560e-9
+set tran_stop 520e-9
 set settle_after_done 4e-9
 set tone_window 5e-9
+set idle_after_done 14e-9
+set idle_window 20e-9
 set vthr_volts 0.40
 set vthr_ohms 200
+
+if {[info exists env(SIGNOFF_TONE)]} {
+    set tone_dbm [meas::Real $env(SIGNOFF_TONE) "tone level"]
+}
 
 set dir [bench::run_dir]
 set vdd [bench::env_value SIGNOFF_VDD]
 set vddh [bench::env_value SIGNOFF_VDDH]
 
 # CODE SWEEP, RECEIVE STATE
-set sweep_body {
+# Three points about the tone at every code; the whole band and the wide
+# sweep are run only at the codes that are reported.
+set sweep_body [string map [list NEAR_START $near_start NEAR_STOP $near_stop] {
 .control
 set num_threads=1
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
-  sp lin BAND_POINTS BAND_START BAND_STOP 0
-  wrs2p band$code
-  sp lin WIDE_POINTS WIDE_START WIDE_STOP 0
-  wrs2p wide$code
+  sp lin 3 NEAR_START NEAR_STOP 0
+  wrs2p near$code
 end
 .endc
-}
-set sweep_body [string map [list BAND_POINTS $band_points BAND_START $band_start \
-    BAND_STOP $band_stop WIDE_POINTS $wide_points WIDE_START $wide_start \
-    WIDE_STOP $wide_stop] $sweep_body]
-bench::write_deck sweep.sp "code sweep, receive state" \
+}]
+bench::write_deck sweep.sp "code sweep at the tone, receive state" \
     [bench::sp_fixture rx 0 code] $sweep_body
 bench::ngspice sweep.sp
 
 set losses {}
 foreach code {0 1 2 3 4 5 6 7} {
-    set band [meas::read_s2p [file join $dir band$code] $band_start $band_stop $band_points]
-    dict set losses $code [meas::loss_at $band 1 2 $tone_freq]
+    set near [meas::read_s2p [file join $dir near$code] $near_start $near_stop 3]
+    dict set losses $code [meas::loss_at $near 1 2 $tone_freq]
 }
 set code_best [meas::best_code $losses]
 
 # CALIBRATION TRANSIENT
-set logic_vvp [file join $bench::root build rtl zaptrel_cal_cosim.vvp]
-if {![file exists $logic_vvp]} {
-    meas::Fail "compiled logic $logic_vvp is missing (make rtl)"
+# The logic is compiled here from its sources, so that the run and the
+# current estimate read the same RTL.
+set logic_vvp [file join $dir zaptrel_cal_cosim.vvp]
+set logic_sources [list {*}[lsort [glob -directory [file join $bench::root rtl] *.sv]] \
+    [file join $bench::root bench cosim zaptrel_cal_cosim.v]]
+if {[catch {exec iverilog -g2012 -Wall -s zaptrel_cal_cosim -o $logic_vvp {*}$logic_sources 2>@1} message]} {
+    meas::Fail "iverilog failed on the calibration logic: $message"
 }
 set vcd [file join $dir calibration.vcd]
 bench::write_deck cal.sp "calibration transient" \
@@ -65,48 +70,54 @@ bench::write_deck cal.sp "calibration transient" \
 set num_threads=1
 * XSPICE bridges would cut trtol to 1 and halve the step
 set xtrtol=7
+save v(rx) v(busy) v(done) v(err) v(dcode_rx0) v(dcode_rx1) v(dcode_rx2)
++ vdd_ip#branch vddh_ip#branch vthrs#branch
 tran 3p TSTOP 0 3p
 wrdata cal_rx.dat v(rx)
 wrdata cal_logic.dat v(busy) v(done) v(err) v(dcode_rx0) v(dcode_rx1) v(dcode_rx2)
-wrdata cal_supply.dat i(vdd_ip) i(vddh_ip)
+wrdata cal_supply.dat i(vdd_ip) i(vddh_ip) i(vthrs)
 .endc
 }]
 bench::ngspice cal.sp
 
-set logic [meas::read_wrdata [file join $dir cal_logic.dat] 6]
-set times [dict get $logic time]
-set busy_rise [bench::first_crossing $times [lindex [dict get $logic vectors] 0] [expr {$vdd / 2}] rise]
-set done_rise [bench::first_crossing $times [lindex [dict get $logic vectors] 1] [expr {$vdd / 2}] rise]
-set err_level [bench::level_at $times [lindex [dict get $logic vectors] 2] $done_rise $vdd]
-set code_cal 0
-foreach bit {0 1 2} column {3 4 5} {
-    set level [bench::level_at $times [lindex [dict get $logic vectors] $column] \
-        [expr {$done_rise + $settle_after_done}] $vdd]
-    incr code_cal [expr {$level << $bit}]
+set logic [meas::read_wrdata [file join $dir cal_logic.dat] 6 $tran_stop]
+set outcome [bench::calibration_outcome $logic $vdd $settle_after_done]
+set busy_rise [dict get $outcome busy_rise]
+set done_rise [dict get $outcome done_rise]
+set code_cal [dict get $outcome code]
+set idle_start [expr {$done_rise + $idle_after_done}]
+set idle_stop [expr {$idle_start + $idle_window}]
+if {$idle_stop > $tran_stop} {
+    meas::Fail "done rose at $done_rise s, too late for the idle window before the stop time $tran_stop s"
 }
+set peak_tap [bench::vcd_bus_max $vcd dut thr]
 
 # Received tone after the calibration
-set rx [meas::read_wrdata [file join $dir cal_rx.dat] 1]
+set rx [meas::read_wrdata [file join $dir cal_rx.dat] 1 $tran_stop]
 set t0 [expr {$done_rise + $settle_after_done}]
 set periods [expr {int($tone_window * $tone_freq)}]
 set t1 [expr {$t0 + $periods / $tone_freq}]
-if {$t1 > [lindex [dict get $rx time] end]} {
-    meas::Fail "transient ends before the received tone window ($t1 s)"
-}
 set tone [meas::tone [dict get $rx time] [lindex [dict get $rx vectors] 0] $tone_freq $t0 $t1]
 set rx_tone_dbm [meas::dbm [lindex $tone 0] 50.0]
 set rx_tone_loss [expr {$tone_dbm - $rx_tone_dbm}]
 
-# Supply current over the calibration, analog rails
-set supply [meas::read_wrdata [file join $dir cal_supply.dat] 2]
+# Supply current during and after the calibration: vdd, vddh and vthr
+set supply [meas::read_wrdata [file join $dir cal_supply.dat] 3 $tran_stop]
 set stimes [dict get $supply time]
-set ivdd [meas::average $stimes [lindex [dict get $supply vectors] 0] $busy_rise $done_rise]
-set ivddh [meas::average $stimes [lindex [dict get $supply vectors] 1] $busy_rise $done_rise]
-set analog_ua [expr {-1e6 * ($ivdd + $ivddh)}]
+set rail_ua {}
+set idle_ua {}
+foreach values [dict get $supply vectors] {
+    lappend rail_ua [expr {-1e6 * [meas::average $stimes $values $busy_rise $done_rise]}]
+    lappend idle_ua [expr {-1e6 * [meas::average $stimes $values $idle_start $idle_stop]}]
+}
+lassign $rail_ua vdd_ua vddh_ua vthr_ua
+set analog_ua [expr {$vdd_ua + $vddh_ua + $vthr_ua}]
 
 # Logic current, estimated from a Yosys mapping with this run's activity
 set logic_out [bench::logic_current $bench::root $vcd $busy_rise $done_rise]
 set logic_ua [dict get $logic_out logic_current_ua]
+set logic_idle [bench::logic_current $bench::root $vcd $idle_start $idle_stop]
+set idle_total [expr {[tcl::mathop::+ {*}$idle_ua] + [dict get $logic_idle logic_current_ua]}]
 
 # BOTH STATES AT THE CHOSEN CODE
 set final_body [string map [list BAND_POINTS $band_points BAND_START $band_start \
@@ -138,6 +149,21 @@ set ant_rl_min [expr {min($ant_rl_rx, $ant_rl_tx)}]
 set tx_il_max [meas::worst_loss $tx_data 2 1 $band_start $band_stop]
 
 # Centre frequency before (reset code) and after the calibration
+set wide_body [string map [list WIDE_POINTS $wide_points WIDE_START $wide_start \
+    WIDE_STOP $wide_stop RESET $reset_code CAL $code_cal] {
+.control
+set num_threads=1
+foreach code RESET CAL
+  alterparam code = $code
+  reset
+  sp lin WIDE_POINTS WIDE_START WIDE_STOP 0
+  wrs2p wide$code
+end
+.endc
+}]
+bench::write_deck wide.sp "wide sweep at the reset and calibrated codes" \
+    [bench::sp_fixture rx 0 code] $wide_body
+bench::ngspice wide.sp
 set wide_before [meas::read_s2p [file join $dir wide$reset_code] $wide_start $wide_stop $wide_points]
 set wide_after [meas::read_s2p [file join $dir wide$code_cal] $wide_start $wide_stop $wide_points]
 set f0_before [expr {([meas::centre_freq $wide_before 1 2] - $tone_freq) / 1e6}]
@@ -155,13 +181,17 @@ meas::print code_best $code_best
 meas::print code_cal $code_cal
 meas::print code_error [meas::code_error $code_cal $code_best]
 meas::print contrast_db [meas::code_contrast $losses]
-meas::print cal_err $err_level
+meas::print peak_tap $peak_tap
 meas::print cal_time_ns [expr {($done_rise - $busy_rise) * 1e9}]
 meas::print f0_error_before_mhz $f0_before
 meas::print f0_error_after_mhz $f0_after
+meas::print cal_vdd_ua $vdd_ua
+meas::print cal_vddh_ua $vddh_ua
+meas::print cal_vthr_ua $vthr_ua
 meas::print cal_analog_ua $analog_ua
 meas::print cal_logic_ua $logic_ua
 meas::print cal_logic_clock_ua [dict get $logic_out logic_clock_ua]
-puts "note: cal_logic_ua is an estimate from a Yosys mapping of zaptrel_cal without routing, with this run's switching activity"
+puts "note: cal_logic_ua and the logic's part of idle_current_ua are estimates from a Yosys mapping of zaptrel_cal without routing, with this run's switching activity"
 meas::print cal_current_ua [expr {$analog_ua + $logic_ua}]
+meas::print idle_current_ua $idle_total
 meas::print rx_tone_loss_db $rx_tone_loss

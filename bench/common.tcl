@@ -79,7 +79,7 @@ proc ::bench::ngspice {deck} {
 
 # DUT instance with every pin named as the port it drives
 proc ::bench::dut {} {
-    return "xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2\n+ thr0 thr1 thr2 thr3 thr4 thr5 det_rst clk vthr det vdd_ip vddh_ip 0 zaptrel"
+    return "xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2\n+ thr0 thr1 thr2 thr3 thr4 thr5 thr6 det_rst cal_en clk vthr det vdd_ip vddh_ip 0 zaptrel"
 }
 
 # Small-signal fixture: static drives from ideal sources, because an .sp
@@ -95,10 +95,11 @@ proc ::bench::sp_fixture {out code param {tx_en 0}} {
         lappend lines "vcr$bit code_rx$bit 0 $value"
         lappend lines "vct$bit code_tx$bit 0 $value"
     }
-    foreach bit {0 1 2 3 4 5} {
+    foreach bit {0 1 2 3 4 5 6} {
         lappend lines "vthr$bit thr$bit 0 0"
     }
     lappend lines "vdetrst det_rst 0 {vdd}"
+    lappend lines "vcalen cal_en 0 0"
     lappend lines "vclk clk 0 0"
     lappend lines "vthrs vthrs 0 0"
     lappend lines "rthr vthrs vthr 1k"
@@ -116,24 +117,29 @@ proc ::bench::sp_fixture {out code param {tx_en 0}} {
 }
 
 # Calibration fixture: the whole switch in the receive state with a tone at
-# the antenna, zaptrel_cal in Icarus behind adc and dac bridges, and kit
-# standard cells as the logic's output drivers.
+# the antenna and zaptrel_cal in Icarus behind adc and dac bridges. Logic
+# levels reach the switch through 1 kohm, the output resistance of a small
+# logic cell, with 50 ps edges.
 proc ::bench::calibration_fixture {vvp vcd tone_dbm tone_freq vthr rthr} {
     set open_peak [expr {2.0 * sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $tone_dbm / 10.0))}]
     set vdd [env_value SIGNOFF_VDD]
     set half [expr {$vdd / 2.0}]
+    set outputs {rx2 rx1 rx0 tx2 tx1 tx0 thr6 thr5 thr4 thr3 thr2 thr1 thr0 det_rst cal_en busy done err}
+    set analog {dcode_rx2 dcode_rx1 dcode_rx0 dcode_tx2 dcode_tx1 dcode_tx0
+        dthr6 dthr5 dthr4 dthr3 dthr2 dthr1 dthr0 ddet_rst dcal_en busy done err}
     set lines {}
 
     lappend lines "* SUPPLIES"
     lappend lines "vdd_ip vdd_ip 0 {vdd}"
     lappend lines "vddh_ip vddh_ip 0 {vddh}"
 
-    # Logic levels reach the switch through 1 kohm, the output resistance of
-    # a small logic cell, with 50 ps edges.
     lappend lines "* CLOCK, RESET AND STATE"
     lappend lines "vclks clks 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"
     lappend lines "rclk clks clk 200"
-    lappend lines "vrst rst_n_a 0 pwl(0 0 6n 0 6.05n {vdd})"
+    # The logic's outputs are undefined at the operating point, so the bank
+    # rail and the level shifters start with a transient that decays over a
+    # few hundred ns; reset is released once the largest part has passed.
+    lappend lines "vrst rst_n_a 0 pwl(0 0 60n 0 60.05n {vdd})"
     lappend lines "vstart start_a 0 0"
     lappend lines "vtxs txs 0 0"
     lappend lines "rtxen txs tx_en 1k"
@@ -156,16 +162,15 @@ proc ::bench::calibration_fixture {vvp vcd tone_dbm tone_freq vthr rthr} {
     lappend lines ".model to_analog dac_bridge out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p"
     lappend lines "alogic_in \[clk rst_n_a start_a tx_en det\] \[clk_d rst_n_d start_d tx_en_d det_d\] to_logic"
     lappend lines "alogic \[clk_d rst_n_d start_d tx_en_d det_d\]"
-    lappend lines "+ \[rx2_d rx1_d rx0_d tx2_d tx1_d tx0_d thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d"
-    lappend lines "+ det_rst_d busy_d done_d err_d\] zaptrel_logic"
-    lappend lines "alogic_out \[rx2_d rx1_d rx0_d tx2_d tx1_d tx0_d thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d"
-    lappend lines "+ det_rst_d busy_d done_d err_d\]"
-    lappend lines "+ \[dcode_rx2 dcode_rx1 dcode_rx0 dcode_tx2 dcode_tx1 dcode_tx0 dthr5 dthr4 dthr3 dthr2 dthr1 dthr0"
-    lappend lines "+ ddet_rst busy done err\] to_analog"
-    foreach net {code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2 det_rst thr0 thr1 thr2 thr3 thr4 thr5} {
+    lappend lines "+ \[[join [lmap name $outputs {string cat $name _d}]]\] zaptrel_logic"
+    lappend lines "alogic_out \[[join [lmap name $outputs {string cat $name _d}]]\]"
+    lappend lines "+ \[[join $analog]\] to_analog"
+    foreach net {code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2 thr0 thr1 thr2 thr3 thr4 thr5 thr6 det_rst cal_en} {
         lappend lines "r$net d$net $net 1k"
     }
-    lappend lines ".option method=trap reltol=1e-3"
+    lappend lines "* xmu 0.49 and rshunt: pure trapezoidal integration can stop the extracted switch in"
+    lappend lines "* its first picoseconds (timestep too small); see transient-step.md"
+    lappend lines ".option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12"
     return [join $lines \n]
 }
 
@@ -196,6 +201,74 @@ proc ::bench::level_at {times values when supply} {
         return 0
     }
     meas::Fail "logic level $value V at $when s is neither 0 nor 1"
+}
+
+# CALIBRATION OUTCOME
+# The logic record holds busy, done, err and code bits 0 to 2, in that order.
+# err and the code are read a settling time after done rises, because err
+# rises with done.
+proc ::bench::calibration_outcome {logic supply settle} {
+    set times [dict get $logic time]
+    lassign [dict get $logic vectors] busy done err code0 code1 code2
+    set half [expr {$supply / 2}]
+    if {[catch {first_crossing $times $busy $half rise} busy_rise]} {
+        meas::Fail "busy never rose, so no calibration started"
+    }
+    if {[catch {first_crossing $times $done $half rise} done_rise]} {
+        meas::Fail "done never rose, so the calibration did not finish within the record"
+    }
+    set when [expr {$done_rise + $settle}]
+    if {[level_at $times $err $when $supply]} {
+        meas::Fail "the calibration ended with err set, so no figure of this run shows a calibrated switch"
+    }
+    set code 0
+    foreach bit {0 1 2} values [list $code0 $code1 $code2] {
+        incr code [expr {[level_at $times $values $when $supply] << $bit}]
+    }
+    dict create busy_rise $busy_rise done_rise $done_rise code $code
+}
+
+# Highest value a bus of the logic took in its VCD dump
+proc ::bench::vcd_bus_max {path scope name} {
+    set text [meas::ReadText $path "VCD file"]
+    set marker [string first "\$enddefinitions" $text]
+    if {$marker < 0} {
+        meas::Fail "$path has no \$enddefinitions, so it is no VCD"
+    }
+    set scopes {}
+    set id ""
+    foreach {all keyword rest} [regexp -all -inline {\$(scope|upscope|var)\s+([^$]*)\$end} [string range $text 0 $marker]] {
+        set fields [regexp -all -inline {\S+} $rest]
+        switch -- $keyword {
+            scope { lappend scopes [lindex $fields 1] }
+            upscope { set scopes [lrange $scopes 0 end-1] }
+            var {
+                if {[lindex $scopes end] eq $scope && [lindex $fields 3] eq $name} {
+                    set id [lindex $fields 2]
+                }
+            }
+        }
+    }
+    if {$id eq ""} {
+        meas::Fail "$path holds no $name in scope $scope"
+    }
+    set peak ""
+    foreach {all value} [regexp -all -inline -line "^b(\\S+) [regsub -all {\W} $id {\\&}]\$" [string range $text $marker end]] {
+        if {![regexp {^[01]+$} $value]} {
+            continue
+        }
+        set number 0
+        foreach bit [split $value ""] {
+            set number [expr {2 * $number + $bit}]
+        }
+        if {$peak eq "" || $number > $peak} {
+            set peak $number
+        }
+    }
+    if {$peak eq ""} {
+        meas::Fail "$path holds no known value of $scope.$name"
+    }
+    return $peak
 }
 
 # LOGIC CURRENT

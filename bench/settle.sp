@@ -8,8 +8,8 @@ vddh_ip vddh_ip 0 {vddh}
 * CONTROLS
 * Logic levels reach the switch through 1 kohm, the output resistance of a
 * small logic cell, with 50 ps edges.
-* receive state, transmit from 20 ns to 110 ns, reset code 4
-vtxs txs 0 pwl(0 0 20n 0 20.05n {vdd} 110n {vdd} 110.05n 0)
+* receive state, transmit from 20 ns to 90 ns, reset code 4
+vtxs txs 0 pwl(0 0 20n 0 20.05n {vdd} 90n {vdd} 90.05n 0)
 rtxen txs tx_en 1k
 vlo lo 0 0
 vhi hi 0 {vdd}
@@ -24,8 +24,11 @@ rth1 lo thr1 1k
 rth2 lo thr2 1k
 rth3 lo thr3 1k
 rth4 lo thr4 1k
-rth5 hi thr5 1k
+rth5 lo thr5 1k
+rth6 hi thr6 1k
 rdr hi det_rst 1k
+* detector, string and comparator off, as outside a calibration
+rcal lo cal_en 1k
 
 * CLOCK, 250 MHz with 50 ps edges
 vclks clks 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
@@ -45,13 +48,16 @@ rrx rx 0 50
 rtx tx 0 50
 
 xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2
-+ thr0 thr1 thr2 thr3 thr4 thr5 det_rst clk vthr det vdd_ip vddh_ip 0 zaptrel
++ thr0 thr1 thr2 thr3 thr4 thr5 thr6 det_rst cal_en clk vthr det vdd_ip vddh_ip 0 zaptrel
 
-.option method=trap reltol=1e-3
+* xmu 0.49 and rshunt: pure trapezoidal integration stops the extracted switch in its
+* first picoseconds at ff_cold (timestep too small); see transient-step.md
+.option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12
 
 .control
 set num_threads=1
-tran 3p 200n 0 3p
+save v(txs) v(rx) v(tx)
+tran 3p 160n 0 3p
 wrdata settle.dat v(txs) v(rx) v(tx)
 .endc
 .end

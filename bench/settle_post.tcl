@@ -4,11 +4,12 @@ set dir [bench::run_dir]
 set freq 27e9
 set band_db 0.5
 set final_windows 40
+set stop 160e-9                      ;# tran stop of settle.sp
 
 # The transmit path (ant to tx) settles after tx_en rises, the receive path
 # (ant to rx) after it falls. The envelope is taken per period and judged
 # up to the next edge.
-set data [meas::read_wrdata [file join $dir settle.dat] 3]
+set data [meas::read_wrdata [file join $dir settle.dat] 3 $stop]
 set times [dict get $data time]
 lassign [dict get $data vectors] control rx tx
 set vdd [bench::env_value SIGNOFF_VDD]

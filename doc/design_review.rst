@@ -164,3 +164,117 @@ Second review
        of wire per sink, and a wire-load model on data nets. The estimate
        from the routed netlist comes with the flow.
      - calibrate.cal_logic_clock_ua; routed estimate open
+
+Review of the first cut
+-----------------------
+
+The first cut at tt was read as a design review, with short runs of single
+blocks and of the receive sweep. Its findings changed the plan where stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The shunts and bank switches used the plain device cards, whose off
+       state has no substrate network, so the receive arm's Q read about 20
+       times too high and the least-loss code was off by two.
+     - margin on rx_il; a failing part could pass cal_code
+     - Every MOS device on an RF node is the kit's RF device with rfmode=1,
+       kept through extraction. The receive loss is 3.40 dB at tt on the
+       schematic, inside the 3.6 dB budget without retuning. The RF cards
+       slowed the transmit arm's settling at ss_cold to 49 ns, which the
+       level shifter's new output stage brought to 41 ns
+       (doc/notes/lshift-drive-settle.md).
+     - every calibrate, settle and p1db run; rx_cell and tx_cell LVS
+   * - C2
+     - The calibration drew 573 uA at tt against 120 uA, with the string's
+       55.6 uA from vthr left out.
+     - blocks cal_current
+     - CAL_C2_FIX
+     - calibrate.cal_current_ua with its parts (cal_vdd_ua, cal_vddh_ua,
+       cal_vthr_ua, cal_logic_ua) at tt
+   * - C3
+     - The logic's clock, the comparator, the detector and the string ran
+       outside a calibration, about 400 uA all the time.
+     - no row; standby current
+     - A request latch opens the logic's root clock gate only for a
+       calibration, and cal_en (busy) powers the detector, the string and
+       the comparator.
+     - calibrate.idle_current_ua; Icarus test (no gated clock edge outside
+       a calibration)
+   * - C4
+     - The comparator decided on every clock edge, so det changed 260 ps
+       after the edge that sampled it at ff_cold.
+     - a failing part could pass cal_code
+     - The comparator decides once per dwell, on the edge that ends the
+       decide clock, through its own clock gate, and holds det for the
+       dwell. The logic samples det on the next falling edge.
+     - Icarus path model (det delayed and held); detcmp bench
+   * - C5
+     - With det read a whole dwell late, each decision could follow from
+       the one before only every second dwell.
+     - calibration time and CPU time
+     - det is sampled on the falling edge 2 ns after the decision, where
+       thr and the code change, leaving the string 6 ns to settle.
+     - Icarus test (dwells of each calibration); calibrate.cal_time_ns
+   * - C6
+     - A search with many registers clocked every dwell cannot meet the
+       logic's share of the current.
+     - blocks cal_current
+     - CAL_C6_FIX
+     - calibrate.cal_logic_ua at tt
+   * - C7
+     - An on transmit bank gate sat at vddh, 3.63 V at ff_cold, so the
+       drain's swing below ground took it over the hv rating.
+     - damages devices
+     - The bank level shifters take their high level from a rail one hv
+       PMOS diode below vddh (doc/notes/hv-bank-gate-stress.md).
+     - hv_stress row (p1db.hv_stress_v at ff_cold); planted fault
+       lshift_bank_rail
+   * - C8
+     - A 6-bit string could not hold the detected peak over the corners and
+       a tone 3 dB above nominal, which failed with err.
+     - blocks cal_code
+     - A 7-bit geometric string, searched coarse then fine.
+     - calibrate.peak_tap at every corner; make targets at -13 and -7 dBm
+   * - C9
+     - A window one step below the peak marked four codes or more on a flat
+       curve, which pulled the result two codes from a best code at 0 or 7.
+     - blocks cal_code
+     - The window sits at the highest tap any code exceeded, and its centre
+       rounds toward the search's best code.
+     - Icarus cases, best code 0, 1, 3, 6 and 7 within one code
+   * - C10
+     - The p1db post script printed the top step when the compression
+       measurement failed for any reason.
+     - a failing part could pass tx_p1db
+     - Only a gain that never drops passes, and then as tx_p1db_above_dbm.
+       The sweep goes to 28 dBm, and the stress readout gives the input
+       power at which the first hv device reaches 3.63 V.
+     - tests/p1db.test (compression at low power, no compression, records
+       cut at a row boundary)
+   * - C11
+     - A record cut at a row boundary read as whole.
+     - a failing part could pass settle
+     - Every reader of a wrdata file checks that it reaches the stop time of
+       its deck.
+     - tests/meas.test (wrdata cut at a row boundary, mid-row, mid-number)
+   * - C12
+     - A failed calibration could pass cal_code, and err was read at done's
+       crossing.
+     - a failing part could pass cal_code
+     - calibrate reads err and the code 4 ns after done rises and fails with
+       a plain message when err is set or done never rises.
+     - tests/bench.test (err set, done missing, err read at the crossing)
+   * - C13
+     - One calibrate run held 2.6 to 2.8 GB, so eight at once nearly filled
+       the machine.
+     - CI can fail for memory
+     - The decks save only the vectors that their measurements read.
+     - CAL_C13_COVER

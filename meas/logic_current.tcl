@@ -7,12 +7,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set supply_v             1.2
 set clock_period_ns      4.0
 set clock_wire_ff        2.0            ;# per clock sink
-set sinks_per_buffer     8
-set clock_buffer_cell    sg13g2_buf_4
-set root_wire_ff         2.0            ;# per clock buffer on the root net
+set clock_gate_cell      sg13g2_lgcp_1
+set clock_gate_module    zaptrel_clock_gate
+set clock_nor_cell       sg13g2_nor2_1
+set clock_nor_module     zaptrel_clock_nor
 set output_load_ff       5.0            ;# analog input behind each output port
 set design               zaptrel_cal
-set ports {clk rst_n start tx_en det code_rx code_tx thr det_rst busy done err}
+set ports {clk rst_n start tx_en det code_rx code_tx thr det_rst cal_en busy done err}
 
 proc usage {} {
     puts stderr "usage: tclsh meas/logic_current.tcl -vcd FILE ?-scope PATH? ?-from NS -to NS?\
@@ -49,7 +50,7 @@ if {[dict get $options -liberty] eq ""} {
                                    sg13g2_stdcell_typ_1p20V_25C.lib]
 }
 
-foreach tool {yosys sta} {
+foreach tool {yosys sta iverilog vvp} {
     if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
 }
 foreach name {-vcd -liberty -rtl} {
@@ -90,6 +91,7 @@ proc read_vcd_file {path} {
                 }
                 set scale [dict get {s 1e9 ms 1e6 us 1e3 ns 1.0 ps 1e-3 fs 1e-6} $unit]
                 set unit_ns [expr {$size * $scale}]
+                set timescale $size$unit
             }
             "\$scope" {
                 if {[llength $fields] != 2} { fail "$path: bad \$scope" }
@@ -157,8 +159,8 @@ proc read_vcd_file {path} {
         if {![dict exists $variables $id]} { fail "$path: change for undeclared identifier '$id'" }
     }
     if {!$stamped} { fail "$path: no time stamps" }
-    return [dict create unit_ns $unit_ns variables $variables changes $changes end $time header \
-                [string range $text 0 [expr {$marker + 15}]]]
+    return [dict create unit_ns $unit_ns timescale $timescale variables $variables \
+                changes $changes end $time]
 }
 
 # Expands a VCD value to its bits, most significant first.
@@ -187,22 +189,36 @@ proc bit_names {reference size range} {
     return $names
 }
 
-# Signals of one scope: bit name -> list of {time value} in VCD units.
+# Signals of one scope and the module instances below it: bit name -> list
+# of {time value} in VCD units.  A signal of an instance below is named
+# instance.signal.
 proc scope_signals {vcd scope} {
     set ids [dict create]
+    set sizes [dict create]
     dict for {id declarations} [dict get $vcd variables] {
         foreach declaration $declarations {
             lassign $declaration where reference size range type
-            if {$where eq $scope && $type ne "parameter" && $type ne "real"} {
-                dict set ids $id [bit_names $reference $size $range]
+            if {$type eq "parameter" || $type eq "real"} { continue }
+            if {$where eq $scope} {
+                set prefix ""
+            } elseif {[string first $scope/ $where] == 0} {
+                set prefix [string map {/ .} [string range $where [string length $scope/] end]].
+            } else {
+                continue
             }
+            set names {}
+            foreach name [bit_names $reference $size $range] { lappend names $prefix$name }
+            dict lappend ids $id {*}$names
+            dict set sizes $id $size
         }
     }
     set signals [dict create]
     foreach {time id value} [dict get $vcd changes] {
         if {![dict exists $ids $id]} { continue }
         set names [dict get $ids $id]
-        foreach name $names bit [expand_value $value [llength $names]] {
+        set size [dict get $sizes $id]
+        set bits [expand_value $value $size]
+        foreach name $names bit [concat {*}[lrepeat [expr {[llength $names] / $size}] $bits]] {
             dict lappend signals $name [list $time $bit]
         }
     }
@@ -229,6 +245,37 @@ proc find_scope {vcd ports} {
               give -scope"
     }
     return [lindex $matches 0]
+}
+
+# Parameters dumped in one scope: name -> integer value.
+proc scope_parameters {vcd scope} {
+    set ids [dict create]
+    dict for {id declarations} [dict get $vcd variables] {
+        foreach declaration $declarations {
+            lassign $declaration where reference size range type
+            if {$type eq "parameter" && $where eq $scope} { dict set ids $id $reference }
+        }
+    }
+    set values [dict create]
+    foreach {time id value} [dict get $vcd changes] {
+        if {![dict exists $ids $id] || $time > 0} { continue }
+        set bits [string trimleft $value b]
+        set number [expr {[regexp {^[01]+$} $bits] ? [expr 0b$bits] : $bits}]
+        dict set values [dict get $ids $id] $number
+    }
+    return $values
+}
+
+# Signal names of one scope, without parameters, in sorted order.
+proc scope_names {vcd scope} {
+    set names {}
+    dict for {id declarations} [dict get $vcd variables] {
+        foreach declaration $declarations {
+            lassign $declaration where reference size range type
+            if {$type ne "parameter" && $where eq $scope} { lappend names $reference }
+        }
+    }
+    return [lsort -unique $names]
 }
 
 # First rise from 0 to 1 of a bit at or after a time, in VCD units, or -1.
@@ -265,40 +312,6 @@ proc bit_activity {changes start stop} {
     }
     if {$value eq "1"} { incr high [expr {$stop - $since}] }
     return [list $transitions [expr {double($high) / ($stop - $start)}]]
-}
-
-# Copy of the VCD limited to the window and shifted to start at time 0.
-proc write_window {vcd start stop path} {
-    set values [dict create]
-    set channel [open $path w]
-    puts $channel [dict get $vcd header]
-    puts $channel "\$end"
-    set opened 0
-    set last -1
-    foreach {time id value} [dict get $vcd changes] {
-        if {$time > $start && !$opened} {
-            puts $channel "#0\n\$dumpvars"
-            dict for {key current} $values { puts $channel [vcd_change $key $current] }
-            puts $channel "\$end"
-            set opened 1
-        }
-        if {$time >= $stop} { break }
-        if {$opened} {
-            if {$time != $last} { puts $channel "#[expr {$time - $start}]" }
-            set last $time
-            puts $channel [vcd_change $id $value]
-        } else {
-            dict set values $id $value
-        }
-    }
-    if {!$opened} { fail "window starts after the last VCD change" }
-    puts $channel "#[expr {$stop - $start}]"
-    close $channel
-}
-
-proc vcd_change {id value} {
-    if {[string index $value 0] eq "b"} { return "$value $id" }
-    return "$value$id"
 }
 
 # Index of the brace that closes the group opened at index open.
@@ -381,6 +394,35 @@ proc run {log args} {
     }
 }
 
+# Changes of several bits, merged and sorted by time: a list of {time value name}.
+proc merged_changes {signals names} {
+    set merged {}
+    foreach name $names {
+        foreach change [dict get $signals $name] {
+            lappend merged [list {*}$change $name]
+        }
+    }
+    return [lsort -integer -index 0 $merged]
+}
+
+# Value of a bit at the start of a window, then its changes between 0 and 1
+# inside (start, stop], as {time value} relative to start.
+proc window_changes {changes start stop} {
+    set kept {}
+    set value x
+    foreach change $changes {
+        lassign $change time next
+        if {$time > $stop} { break }
+        if {$time > $start && ![llength $kept]} { set kept [list [list 0 $value]] }
+        if {$time > $start && $next ne $value && ($next eq "0" || $next eq "1")} {
+            lappend kept [list [expr {$time - $start}] $next]
+        }
+        if {$time <= $start || $next eq "0" || $next eq "1"} { set value $next }
+    }
+    if {![llength $kept]} { set kept [list [list 0 $value]] }
+    return $kept
+}
+
 # ACTIVITY WINDOW
 set workdir [file normalize [dict get $options -workdir]]
 file mkdir $workdir
@@ -393,7 +435,7 @@ if {$scope eq ""} {
     set scope [string map {. /} $scope]
 }
 set signals [scope_signals $vcd $scope]
-foreach port {busy done clk} {
+foreach port {clk rst_n start tx_en det busy done} {
     if {![dict exists $signals $port]} { fail "scope $scope of the VCD has no signal $port" }
 }
 
@@ -412,26 +454,85 @@ if {$stop <= $start || $stop > [dict get $vcd end]} {
           is empty or beyond the VCD"
 }
 set window_ns [expr {($stop - $start) * $unit_ns}]
-set window_vcd [file join $workdir window.vcd]
-write_window $vcd $start $stop $window_vcd
 
-set activity_file [file join $workdir activity.tcl]
-set channel [open $activity_file w]
-puts $channel "set vcd_activity {"
-dict for {name changes} $signals {
-    lassign [bit_activity $changes $start $stop] transitions duty
-    set per_clock [expr {$transitions * $clock_period_ns / $window_ns}]
-    puts $channel [list $name [format %.6g $per_clock] [format %.6g $duty]]
-}
-puts $channel "}"
+# RUN AGAINST RTL
+# A co-simulation runs a compiled image, which can be older than the RTL.
+# The RTL is dumped by Icarus as the run was, and its parameters and signal
+# names must be those of the run.
+set probe [file join $workdir rtl_probe.v]
+set probe_vcd [file join $workdir rtl_probe.vcd]
+set channel [open $probe w]
+puts $channel [string map [list @DESIGN@ $design @VCD@ $probe_vcd \
+                               @GATE_MODULE@ $clock_gate_module @NOR_MODULE@ $clock_nor_module] {
+`timescale 1ns/1ps
+module @GATE_MODULE@ (input clock, input enable, output gated_clock);
+  assign gated_clock = clock & enable;
+endmodule
+
+module @NOR_MODULE@ (input clock, input block, output gated_clock);
+  assign gated_clock = !(clock || block);
+endmodule
+
+module rtl_probe;
+  @DESIGN@ dut ();
+  initial begin
+    $dumpfile("@VCD@");
+    $dumpvars(0, dut);
+    #1 $finish;
+  end
+endmodule
+}]
 close $channel
+set probe_image [file join $workdir rtl_probe.vvp]
+file delete -force $probe_image $probe_vcd
+run [file join $workdir probe.log] iverilog -g2012 -s rtl_probe -o $probe_image $probe \
+    [file normalize [dict get $options -rtl]]
+run [file join $workdir probe_run.log] vvp -n $probe_image
+set rtl_dump [read_vcd_file $probe_vcd]
+set run_parameters [scope_parameters $vcd $scope]
+set rtl_parameters [scope_parameters $rtl_dump rtl_probe/dut]
+set differences {}
+foreach name [lsort -unique [concat [dict keys $run_parameters] [dict keys $rtl_parameters]]] {
+    set in_run [expr {[dict exists $run_parameters $name] ? [dict get $run_parameters $name] : "absent"}]
+    set in_rtl [expr {[dict exists $rtl_parameters $name] ? [dict get $rtl_parameters $name] : "absent"}]
+    if {$in_run ne $in_rtl} { lappend differences "$name $in_run in the run, $in_rtl in the RTL" }
+}
+set run_names [scope_names $vcd $scope]
+set rtl_names [scope_names $rtl_dump rtl_probe/dut]
+foreach name $run_names {
+    if {$name ni $rtl_names} { lappend differences "signal $name only in the run" }
+}
+foreach name $rtl_names {
+    if {$name ni $run_names} { lappend differences "signal $name only in the RTL" }
+}
+if {[llength $differences]} {
+    fail "the run was made from other logic than [dict get $options -rtl]\
+          ([join [lrange $differences 0 4] {; }]); rebuild the image and rerun"
+}
 
 # MAPPING
+# The behavioural clock gates of the RTL are replaced by the kit's cells, so
+# that abc neither rebuilds nor copies them.
 set liberty [file normalize [dict get $options -liberty]]
 set mapped [file join $workdir mapped.v]
+set gate_map [file join $workdir clock_gate_map.v]
+set channel [open $gate_map w]
+puts $channel [string map [list @GATE_MODULE@ $clock_gate_module @GATE@ $clock_gate_cell \
+                               @NOR_MODULE@ $clock_nor_module @NOR@ $clock_nor_cell] {
+module @GATE_MODULE@ (input clock, input enable, output gated_clock);
+  @GATE@ cell (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
+endmodule
+
+module @NOR_MODULE@ (input clock, input block, output gated_clock);
+  @NOR@ cell (.A(clock), .B(block), .Y(gated_clock));
+endmodule
+}]
+close $channel
+
 set channel [open [file join $workdir map.ys] w]
 puts $channel [join [list \
     "read_liberty -lib $liberty" \
+    "read_verilog $gate_map" \
     "read_slang [file normalize [dict get $options -rtl]]" \
     "synth -top $design -flatten -nofsm" \
     "dfflibmap -liberty $liberty" \
@@ -455,17 +556,127 @@ if {![regexp {Chip area for module '\\?[^']*':\s*([0-9.eE+-]+)} $statistics -> a
     fail "no chip area in the Yosys statistics"
 }
 
+set channel [open $mapped r]
+set netlist [read $channel]
+close $channel
+set cells [lsort -unique [regexp -all -inline {\ysg13g2_\w+} $netlist]]
+set gate_count [regexp -all "\\y$clock_gate_cell\\y" $netlist]
+if {$gate_count == 0} { fail "no $clock_gate_cell in the mapped netlist" }
+
+# GATE-LEVEL REPLAY
+# The mapped netlist is simulated with the run's own inputs, so that every
+# net gets its activity from a simulation rather than from propagation.
+# Cell models come from the Liberty functions.  The clock gate's statetable
+# is not read by Yosys, so it gets a model of its own.  The replay has no
+# delays, so glitches are not counted.
+set gate_model [file join $workdir clock_gate_cell.v]
+set channel [open $gate_model w]
+puts $channel [string map [list @CELL@ $clock_gate_cell] {
+module @CELL@ (input CLK, input GATE, output GCLK);
+  reg enable;
+  always @(CLK or GATE) if (!CLK) enable <= GATE;
+  assign GCLK = CLK & enable;
+endmodule
+}]
+close $channel
+set simulation_netlist [file join $workdir gate_level.v]
+set channel [open [file join $workdir model.ys] w]
+puts $channel [join [list \
+    "read_verilog $gate_model" \
+    "read_liberty -ignore_miss_func -ignore_redef $liberty" \
+    "read_verilog $mapped" \
+    "hierarchy -top $design" \
+    "proc" \
+    "write_verilog -noattr $simulation_netlist"] \n]
+close $channel
+run [file join $workdir model.log] yosys -q [file join $workdir model.ys]
+
+# Every input change is replayed one time unit late, so that the first
+# values arrive as events (rst_n falling from unknown resets the registers).
+set inputs {clk rst_n start tx_en det}
+set outputs {}
+foreach name [dict keys $signals] {
+    if {[regexp {^(code_rx|code_tx|thr)\[\d+\]$|^(det_rst|cal_en|busy|done|err)$} $name]} {
+        lappend outputs $name
+    }
+}
+if {[llength $outputs] != 18} {
+    fail "scope $scope of the VCD has [llength $outputs] of the 18 output bits"
+}
+set gate_vcd [file join $workdir gate_level.vcd]
+set lines {}
+lappend lines "`timescale [dict get $vcd timescale]/[dict get $vcd timescale]"
+lappend lines "module replay;"
+lappend lines "  reg [join $inputs {, }];"
+lappend lines "  wire \[2:0\] code_rx, code_tx;"
+lappend lines "  wire \[6:0\] thr;"
+lappend lines "  wire det_rst, cal_en, busy, done, err;"
+lappend lines "  $design dut (.clk(clk), .rst_n(rst_n), .start(start), .tx_en(tx_en), .det(det),\
+                   .code_rx(code_rx), .code_tx(code_tx), .thr(thr), .det_rst(det_rst),\
+                   .cal_en(cal_en), .busy(busy), .done(done), .err(err));"
+lappend lines "  initial begin"
+lappend lines "    \$dumpfile(\"$gate_vcd\");"
+lappend lines "    \$dumpvars(0, dut);"
+set now -1
+foreach change [merged_changes $signals $inputs] {
+    lassign $change time value name
+    if {$time > $stop} { break }
+    if {$time != $now} {
+        lappend lines "    #[expr {$now < 0 ? $time + 1 : $time - $now}];"
+        set now $time
+    }
+    lappend lines "    $name = 1'b$value;"
+}
+lappend lines "    #[expr {$stop + 2 - max($now, 0)}] \$finish;"
+lappend lines "  end"
+lappend lines "endmodule"
+set replay [file join $workdir replay.v]
+set channel [open $replay w]
+puts $channel [join $lines \n]
+close $channel
+
+set image [file join $workdir replay.vvp]
+file delete -force $image $gate_vcd
+run [file join $workdir iverilog.log] iverilog -g2012 -o $image $replay $simulation_netlist
+run [file join $workdir vvp.log] vvp -n $image
+
+# The mapped logic must give the outputs of the run inside the window.
+set gate [read_vcd_file $gate_vcd]
+set gate_signals [dict create]
+dict for {name changes} [scope_signals $gate replay/dut] {
+    dict set gate_signals [string trimleft $name \\] $changes
+}
+foreach name $outputs {
+    if {![dict exists $gate_signals $name]} { fail "the gate-level replay has no output $name" }
+    set expected [window_changes [dict get $signals $name] $start $stop]
+    set replayed [window_changes [dict get $gate_signals $name] [expr {$start + 1}] \
+                      [expr {$stop + 1}]]
+    if {$expected ne $replayed} {
+        set index 0
+        while {[lindex $expected $index] eq [lindex $replayed $index]} { incr index }
+        set first [lindex [concat [lindex $expected $index] [lindex $replayed $index]] 0]
+        fail [format "the mapped netlist does not reproduce %s of the run inside the window\
+                      (first difference %.3f ns after its start)" $name [expr {$first * $unit_ns}]]
+    }
+}
+
+set activity_file [file join $workdir activity.tcl]
+set channel [open $activity_file w]
+puts $channel "set vcd_activity {"
+dict for {name changes} $gate_signals {
+    lassign [bit_activity $changes [expr {$start + 1}] [expr {$stop + 1}]] transitions duty
+    set per_clock [expr {$transitions * $clock_period_ns / $window_ns}]
+    puts $channel [list $name [format %.6g $per_clock] [format %.6g $duty]]
+}
+puts $channel "}"
+close $channel
+
 # LIBRARY
 set channel [open $liberty r]
 set library [read $channel]
 close $channel
-
-set channel [open $mapped r]
-set cells [lsort -unique [regexp -all -inline {\ysg13g2_\w+} [read $channel]]]
-close $channel
-lappend cells $clock_buffer_cell
 set reduced_liberty [file join $workdir reduced.lib]
-set dropped_groups [reduce_liberty $library [lsort -unique $cells] $reduced_liberty]
+set dropped_groups [reduce_liberty $library $cells $reduced_liberty]
 
 # DATA WIRE MODEL
 if {![regexp {default_wire_load_selection\s*:\s*"?([^";\s]+)} $library -> selection]} {
@@ -488,89 +699,85 @@ set sta_script [file join $workdir power.tcl]
 set channel [open $sta_script w]
 puts $channel [string map [list \
     @LIBERTY@ $reduced_liberty @NETLIST@ $mapped @DESIGN@ $design @ACTIVITY@ $activity_file \
-    @PERIOD@ $clock_period_ns @WIRE@ [expr {$clock_wire_ff * 1e-3}] \
-    @PER_BUFFER@ $sinks_per_buffer @BUFFER@ $clock_buffer_cell \
-    @MODEL@ $wire_model @OUTPUT_LOAD@ [expr {$output_load_ff * 1e-3}] \
-    @SCOPE@ $scope @VCD@ $window_vcd] {
+    @PERIOD@ $clock_period_ns @WIRE@ [expr {$clock_wire_ff * 1e-3}] @GATE@ $clock_gate_cell \
+    @MODEL@ $wire_model @OUTPUT_LOAD@ [expr {$output_load_ff * 1e-3}]] {
 read_liberty @LIBERTY@
 read_verilog @NETLIST@
 link_design @DESIGN@
 
-# CLOCK TREE ESTIMATE
-set sinks [get_pins -of_objects [get_nets clk] -filter "direction==input"]
-set buffers [expr {([llength $sinks] + @PER_BUFFER@ - 1) / @PER_BUFFER@}]
-set sink_capacitance 0.0
-foreach sink $sinks {
+# CLOCK NETS
+# The root net from the clk port, the output of every clock gate and the
+# sequencer clock that feeds the gates behind the root.  No clock buffer is
+# added, because no clock net has more than a dozen sinks.
+proc input_loads {net} {
+    get_pins -quiet -of_objects $net -filter "direction==input"
+}
+
+set clock_nets [dict create]
+foreach cell [get_cells *] {
+    if {[get_property $cell ref_name] ne "@GATE@"} { continue }
+    set name [get_full_name $cell]
+    foreach pin {GCLK CLK} {
+        set net [get_nets -of_objects [get_pins $name/$pin]]
+        if {[get_full_name $net] ne "clk"} { dict set clock_nets [get_full_name $net] $net }
+    }
+}
+set clock_sinks 0
+dict for {name net} $clock_nets {
+    set count [llength [input_loads $net]]
+    set_load [expr {$count * @WIRE@}] $net
+    incr clock_sinks $count
+}
+set root_sinks [input_loads [get_nets clk]]
+set root_capacitance [expr {[llength $root_sinks] * @WIRE@}]
+foreach sink $root_sinks {
     set cell [get_property [get_cells -of_objects $sink] ref_name]
     set lib_pin [get_lib_pins */$cell/[get_property $sink lib_pin_name]]
-    set sink_capacitance [expr {$sink_capacitance + [get_property $lib_pin capacitance]}]
+    set root_capacitance [expr {$root_capacitance + [get_property $lib_pin capacitance]}]
 }
-for {set buffer 0} {$buffer < $buffers} {incr buffer} {
-    make_instance clock_buffer_$buffer @BUFFER@
-    make_net clock_leaf_$buffer
-    connect_pin clk clock_buffer_$buffer/A
-    connect_pin clock_leaf_$buffer clock_buffer_$buffer/X
-}
-set index 0
-foreach sink $sinks {
-    set name [get_full_name $sink]
-    set leaf clock_leaf_[expr {$index / @PER_BUFFER@}]
-    disconnect_pin clk $name
-    connect_pin $leaf $name
-    incr index
-}
-for {set buffer 0} {$buffer < $buffers} {incr buffer} {
-    set leaf_sinks [llength [get_pins -of_objects [get_nets clock_leaf_$buffer] -filter "direction==input"]]
-    set_load [expr {$leaf_sinks * @WIRE@}] [get_nets clock_leaf_$buffer]
-}
-set buffer_input [get_property [get_lib_pins */@BUFFER@/A] capacitance]
 
 # LOADS AND ACTIVITY
 create_clock -name clk -period @PERIOD@ [get_ports clk]
 set_wire_load_mode top
 set_wire_load_model -name @MODEL@
 set_load @OUTPUT_LOAD@ [all_outputs]
-read_vcd -scope @SCOPE@ @VCD@
 
+# Every driven net and every data input takes its activity from the replay.
+# OpenSTA would give an unannotated clock pin the full rate of clk.
 source @ACTIVITY@
-set nets [dict create]
-foreach net [get_nets *] { dict set nets [get_full_name $net] $net }
-set annotated [dict create]
-foreach {name per_clock duty} $vcd_activity {
-    if {![dict exists $nets $name]} { continue }
-    foreach driver [get_pins -quiet -of_objects [dict get $nets $name] -filter "direction==output"] {
-        set_power_activity -pins $driver -activity $per_clock -duty $duty
-        dict set annotated [get_full_name $driver] [list $per_clock $duty]
+set activity [dict create]
+foreach {name per_clock duty} $vcd_activity { dict set activity $name [list $per_clock $duty] }
+set driven 0
+set missing {}
+foreach net [get_nets *] {
+    set drivers [get_pins -quiet -of_objects $net -filter "direction==output"]
+    if {![llength $drivers]} { continue }
+    incr driven
+    set name [get_full_name $net]
+    if {![dict exists $activity $name]} {
+        lappend missing $name
+        continue
     }
+    lassign [dict get $activity $name] per_clock duty
+    foreach driver $drivers { set_power_activity -pins $driver -activity $per_clock -duty $duty }
 }
-
-# A register reset to 1 is mapped as an inverted register, so its own output
-# net has no name in the VCD.  It takes the activity of an inverter it drives.
-set register_outputs [all_registers -output_pins]
-set from_vcd 0
-foreach output $register_outputs {
-    set name [get_full_name $output]
-    set net [get_nets -of_objects $output]
-    foreach load [get_pins -of_objects $net -filter "direction==input"] {
-        if {[dict exists $annotated $name]} { break }
-        set cell [get_cells -of_objects $load]
-        if {![string match sg13g2_inv_* [get_property $cell ref_name]]} { continue }
-        set inverted [get_full_name $cell]/Y
-        if {![dict exists $annotated $inverted]} { continue }
-        lassign [dict get $annotated $inverted] per_clock duty
-        set_power_activity -pins $output -activity $per_clock -duty [expr {1.0 - $duty}]
-        dict set annotated $name [list $per_clock [expr {1.0 - $duty}]]
+foreach port {rst_n start tx_en det} {
+    if {![dict exists $activity $port]} {
+        lappend missing $port
+        continue
     }
-    if {[dict exists $annotated $name]} { incr from_vcd }
+    lassign [dict get $activity $port] per_clock duty
+    set_power_activity -input_ports [get_ports $port] -activity $per_clock -duty $duty
 }
 
 report_power -digits 6
-puts "ESTIMATE sinks [llength $sinks]"
-puts "ESTIMATE sink_capacitance $sink_capacitance"
-puts "ESTIMATE buffers $buffers"
-puts "ESTIMATE buffer_input $buffer_input"
-puts "ESTIMATE registers [llength $register_outputs]"
-puts "ESTIMATE registers_from_vcd $from_vcd"
+puts "ESTIMATE clock_nets [dict size $clock_nets]"
+puts "ESTIMATE clock_sinks $clock_sinks"
+puts "ESTIMATE root_sinks [llength $root_sinks]"
+puts "ESTIMATE root_capacitance $root_capacitance"
+puts "ESTIMATE driven_nets $driven"
+puts "ESTIMATE registers [llength [all_registers]]"
+puts "MISSING $missing"
 }]
 close $channel
 
@@ -588,24 +795,22 @@ foreach group {Sequential Combinational Clock Total} {
     }
     set power_w($group) $total
 }
-foreach key {sinks sink_capacitance buffers buffer_input registers registers_from_vcd} {
+foreach key {clock_nets clock_sinks root_sinks root_capacitance driven_nets registers} {
     if {![regexp -line "^ESTIMATE $key ($number)\\s*$" $report -> value]} {
         fail "no $key in $report_file"
     }
     set estimate($key) $value
 }
-if {$estimate(registers) == 0 || $estimate(sinks) == 0} { fail "the mapped netlist has no registers" }
-if {$estimate(registers_from_vcd) == 0} { fail "no register output matched a VCD signal in $scope" }
-if {$power_w(Clock) <= 0.0} { fail "the clock buffers are missing from the Clock group of the report" }
-if {![regexp -line {^Annotated (\d+) pin activities} $report -> vcd_pins] || $vcd_pins == 0} {
-    fail "read_vcd annotated no pins under scope $scope"
-}
+if {![regexp -line {^MISSING ?(.*)$} $report -> missing]} { fail "no MISSING line in $report_file" }
+if {[llength $missing]} { fail "no activity from the replay for [join $missing {, }]" }
+if {$estimate(registers) == 0} { fail "the mapped netlist has no registers" }
+if {$power_w(Clock) <= 0.0} { fail "the clock gates are missing from the Clock group of the report" }
 
 # CURRENTS
-# The root net is driven by a port, which OpenSTA does not charge, so its
-# capacitance is converted to current here.
+# The root net is driven by the clk port, which OpenSTA does not charge, so
+# its capacitance is converted to current here.  It switches at the full rate.
 set frequency_hz [expr {1e9 / $clock_period_ns}]
-set root_capacitance_ff [expr {$estimate(buffers) * ($estimate(buffer_input) * 1e3 + $root_wire_ff)}]
+set root_capacitance_ff [expr {$estimate(root_capacitance) * 1e3}]
 set root_ua [expr {$root_capacitance_ff * 1e-15 * $supply_v * $frequency_hz * 1e6}]
 set clock_ua [expr {$power_w(Clock) / $supply_v * 1e6 + $root_ua}]
 set total_ua [expr {$power_w(Total) / $supply_v * 1e6 + $root_ua}]
@@ -613,23 +818,21 @@ set total_ua [expr {$power_w(Total) / $supply_v * 1e6 + $root_ua}]
 puts [format "activity window: %.3f ns to %.3f ns (%.1f ns) of scope %s in %s" \
           [expr {$start * $unit_ns}] [expr {$stop * $unit_ns}] $window_ns $scope \
           [file normalize [dict get $options -vcd]]]
-puts [format "activity: %d port pins from read_vcd, %d of %d register outputs from the VCD,\
-              other nets propagated by OpenSTA" \
-          $vcd_pins $estimate(registers_from_vcd) $estimate(registers)]
-puts [format "clock network estimate: %d register clock pins of %.1f fF (Liberty), %.1f fF wire\
-              at %.1f fF per sink, %d %s at one per %d sinks, root %.1f fF, switched at %.0f MHz" \
-          $estimate(sinks) [expr {$estimate(sink_capacitance) * 1e3}] \
-          [expr {$estimate(sinks) * $clock_wire_ff}] $clock_wire_ff $estimate(buffers) \
-          $clock_buffer_cell $sinks_per_buffer $root_capacitance_ff [expr {$frequency_hz / 1e6}]]
+puts [format "activity: all %d driven nets from a zero-delay replay of the mapped netlist,\
+              whose %d outputs match the run" $estimate(driven_nets) [llength $outputs]]
+puts [format "clock network estimate: %d %s, %d sinks on %d gated clock nets with %.1f fF wire\
+              per sink, root %.1f fF on %d sinks switched at %.0f MHz" \
+          $gate_count $clock_gate_cell $estimate(clock_sinks) $estimate(clock_nets) \
+          $clock_wire_ff $root_capacitance_ff $estimate(root_sinks) [expr {$frequency_hz / 1e6}]]
 puts [format "library: %s without %d unconditional internal_power groups of input pins\
               that also have state-dependent ones" [file tail $liberty] $dropped_groups]
 puts [format "data wire estimate: Liberty wire-load model %s (selection %s, mapped area %.0f um2),\
               %.1f fF on each output port" $wire_model $selection $area_um2 $output_load_ff]
-puts [format "power groups: sequential %.2f uW, combinational %.2f uW, clock buffers %.2f uW,\
-              clock root %.2f uW" [expr {$power_w(Sequential) * 1e6}] \
-          [expr {$power_w(Combinational) * 1e6}] [expr {$power_w(Clock) * 1e6}] \
-          [expr {$root_ua * $supply_v}]]
+puts [format "current split: registers %.2f uA, logic gates %.2f uA, clock gates %.2f uA,\
+              clock root %.2f uA" [expr {$power_w(Sequential) / $supply_v * 1e6}] \
+          [expr {$power_w(Combinational) / $supply_v * 1e6}] \
+          [expr {$power_w(Clock) / $supply_v * 1e6}] $root_ua]
 puts [format "logic_current_ua = %.2f" $total_ua]
 puts [format "logic_clock_ua = %.2f" $clock_ua]
 puts "This is an estimate from a Yosys mapping without placement or routing, at typical\
-      corner 1.20 V 25 C, with the clock tree and wires estimated as stated above."
+      corner 1.20 V 25 C, with the clock wiring and data wires estimated as stated above."

@@ -4,10 +4,13 @@ namespace eval ::meas {}
 # Output of ngspice wrdata holding the given number of vectors. The layout
 # is paired (a time column before every vector, the default) or single (one
 # time column first, from "set wr_singlescale"). A header row from
-# "set wr_vecnames" is accepted. Returns a dict with time, vectors (one value
-# list per vector) and names (empty without a header).
-proc ::meas::read_wrdata {path vectors {layout paired}} {
+# "set wr_vecnames" is accepted. A record cut at a row boundary still parses,
+# so the last time must reach the stop time that the deck asked for. Returns
+# a dict with time, vectors (one value list per vector) and names (empty
+# without a header).
+proc ::meas::read_wrdata {path vectors stop {layout paired}} {
     set vectors [Count $vectors "number of vectors"]
+    set stop [Real $stop "stop time"]
     switch -- $layout {
         paired {
             set columns [expr {2 * $vectors}]
@@ -85,6 +88,9 @@ proc ::meas::read_wrdata {path vectors {layout paired}} {
     }
     if {[llength $times] < 2} {
         Fail "$path holds [llength $times] time points, at least 2 are needed"
+    }
+    if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
+        Fail "$path is truncated: the record ends at [lindex $times end] s, before the stop time $stop s"
     }
 
     set result {}

@@ -1,4 +1,4 @@
-// Filter trim calibration by threshold bisection and window centring.
+// Filter trim calibration by one pass over the codes with a rising threshold.
 `timescale 1ns/1ps
 
 module zaptrel_cal (
@@ -9,184 +9,309 @@ module zaptrel_cal (
     input  logic       det,
     output logic [2:0] code_rx,
     output logic [2:0] code_tx,
-    output logic [5:0] thr,
+    output logic [6:0] thr,
     output logic       det_rst,
+    output logic       cal_en,
     output logic       busy,
     output logic       done,
     output logic       err
 );
 
   localparam logic [2:0] DEFAULT_CODE = 3'd4;
-  localparam logic [5:0] FIRST_TRIAL  = 6'd32;
-  localparam logic [5:0] TOP_THR      = 6'd63;
-  localparam logic [3:0] HOLD_LAST    = 4'd15;   // 16 receive clocks before a sweep
-  localparam logic [2:0] WINDOW_SWEEP = 3'd6;    // sweeps 0..5 bisect, sweep 6 finds the window
+  localparam logic [2:0] FIRST_CODE   = 3'd4;   // Gray order, falling, starts here
+  localparam logic [2:0] LAST_CODE    = 3'd0;   // and ends here
+  localparam logic [2:0] HOLD_LAST    = 3'd7;   // eight dwells of hold-off
+  localparam logic [6:0] TOP_TAP      = 7'd127;
+  localparam logic [6:0] COARSE_STEP  = 7'd8;
 
-  typedef enum logic [1:0] {
-    IDLE,
-    HOLD,
-    SWEEP,
-    CLOSE
-  } state_t;
+  // Encoded so that the usual steps change one bit
+  typedef enum logic [2:0] {
+    HOLD   = 3'b000,
+    START  = 3'b001,   // no tap exceeded yet, thr at 0
+    COARSE = 3'b011,
+    FINE   = 3'b010,
+    CHECK  = 3'b110,   // climbing code back at its own peak
+    SEARCH = 3'b100    // codes at the peak tap or one above it
+  } phase_t;
 
-  // RESET SYNCHRONIZER
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  // REGISTERS
+  logic       start_seen;      // request from start, cleared once busy
+  logic       reset_seen;      // request from reset
+  logic       decide;          // divide-by-two, high in the decide clock
+  logic       tx_sample;
+  phase_t     phase;
+  logic       above;           // thr one tap above the peak
+  logic       entered_above;   // level at which the code was entered
+  logic [2:0] window_low;      // also counts the hold-off dwells
+  logic [2:0] window_high;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
-  end
+  // CLOCKS
+  logic root_clock;
+  logic sequence_clock;
+  logic control_clock;
+  logic threshold_clock;
+  logic code_clock;
+  logic window_clock;
+  logic root_enable;
+  logic control_enable;
+  logic threshold_enable;
+  logic code_enable;
+  logic window_enable;
 
-  assign reset_n = reset_sync[1];
+  // The request enables the root gate without a synchronizer.  Reset also
+  // shuts the gate, so after its release only the divide-by-two sees an edge
+  // before the sequencer's first edge, 1.5 clocks later.
+  assign root_enable = rst_n & (busy | start_seen | reset_seen);
 
-  // STATE
-  state_t     state;
-  logic       request;      // calibration owed since reset
-  logic [3:0] hold_count;
-  logic [3:0] phase;        // clocks since the current sweep began
-  logic [2:0] sweep;
-  logic [6:0] marks;        // codes 0..6, code 7 is read from det as the sweep closes
-  logic       saturated;    // TOP_THR was marked during bisection
+  zaptrel_clock_gate root_gate (
+      .clock      (clk),
+      .enable     (root_enable),
+      .gated_clock(root_clock)
+  );
 
-  // SWEEP DECODE
-  // The comparator fires on the edge that ends a decide clock, so det for
-  // code n is sampled one clock after code n + 1 is applied.  Code 7 is
-  // sampled as the next sweep starts, which is when thr moves on.
-  logic       decide_next;
-  logic       mark_now;
-  logic [2:0] mark_code;
-  logic       close_bisection;
-  logic [7:0] marks_closed;
-  logic       any_marked;
-  logic [5:0] trial_bit;
-  logic [5:0] thr_kept;
-  logic [5:0] thr_next;
-  logic [2:0] centre;
-  logic       failed;
+  // Sequencer edges fall on the clk falling edge inside each settle clock,
+  // 2 ns after the comparator's decision.  A NOR serves as the gate, because
+  // decide changes only just after a rising root_clock edge, while the NOR
+  // is held low.  The flow must keep that as a clock gating check.
+  zaptrel_clock_nor sequence_gate (
+      .clock      (root_clock),
+      .block      (decide),
+      .gated_clock(sequence_clock)
+  );
 
-  assign decide_next     = (phase[0] == 1'b0);
-  assign mark_now        = decide_next && (phase != 4'd0);
-  assign mark_code       = phase[3:1] - 3'd1;
-  assign close_bisection = (state == SWEEP) && (phase == 4'd0) && (sweep != 3'd0);
-  assign marks_closed    = {det, marks};
-  assign any_marked      = |marks_closed;
+  zaptrel_clock_gate control_gate (
+      .clock      (sequence_clock),
+      .enable     (control_enable),
+      .gated_clock(control_clock)
+  );
 
-  // The sweep being closed is sweep - 1, which tried bit 5 - (sweep - 1).
-  assign trial_bit = 6'b100000 >> (sweep - 3'd1);
-  assign thr_kept  = (thr & ~trial_bit) | (trial_bit & {6{any_marked}});
+  zaptrel_clock_gate threshold_gate (
+      .clock      (sequence_clock),
+      .enable     (threshold_enable),
+      .gated_clock(threshold_clock)
+  );
 
-  always_comb begin
-    if (sweep == WINDOW_SWEEP) thr_next = (thr_kept == 6'd0) ? 6'd0 : thr_kept - 6'd1;
-    else                       thr_next = thr_kept | (trial_bit >> 1);
-  end
+  zaptrel_clock_gate code_gate (
+      .clock      (sequence_clock),
+      .enable     (code_enable),
+      .gated_clock(code_clock)
+  );
 
-  function automatic logic [2:0] window_centre(input logic [7:0] marked);
-    logic [3:0] first;
-    logic [3:0] last;
-    first = 4'd0;
-    last  = 4'd0;
-    for (int code = 7; code >= 0; code--)
-      if (marked[code]) first = code[3:0];
-    for (int code = 0; code <= 7; code++)
-      if (marked[code]) last = code[3:0];
-    window_centre = 3'((first + last) >> 1);
+  zaptrel_clock_gate window_gate (
+      .clock      (sequence_clock),
+      .enable     (window_enable),
+      .gated_clock(window_clock)
+  );
+
+  // GRAY ORDER
+  function automatic logic [2:0] gray_previous(input logic [2:0] code);
+    case (code)
+      3'd4:    gray_previous = 3'd5;
+      3'd5:    gray_previous = 3'd7;
+      3'd7:    gray_previous = 3'd6;
+      3'd6:    gray_previous = 3'd2;
+      3'd2:    gray_previous = 3'd3;
+      3'd3:    gray_previous = 3'd1;
+      default: gray_previous = 3'd0;
+    endcase
   endfunction
 
-  assign centre = window_centre(marks_closed);
-  assign failed = tx_en | ~any_marked | saturated;
+  // TICK DECODE
+  // Every code is visited once.  In the search a new code is tested at the
+  // peak tap, which marks it, and one tap above, which starts a climb, in
+  // whichever order leaves thr where the last code left it.  A climb goes in
+  // steps of 8 and then 1, and empties the window.
+  logic       begin_run;
+  logic       holding;
+  logic       searching;
+  logic       decided;
+  logic       climbing;
+  logic       hold_over;
+  logic       abort;
+  logic       raise;
+  logic       coarse_raise;
+  logic       top_reached;
+  logic       mark;
+  logic       step_up;
+  logic       step_down;
+  logic       leave;
+  logic       next_code;
+  logic       search_over;
+  logic       no_peak;
+  logic       window_empty;
+  logic       window_open;
+  logic       failed;
+  logic       finish;
+  logic [2:0] low_marked;
+  logic [2:0] high_marked;
+  logic [3:0] window_sum;
+  logic [2:0] centre;
+  logic [6:0] thr_next;
+  phase_t     phase_next;
+
+  assign begin_run = !busy;
+  assign holding   = busy && phase == HOLD;
+  assign searching = busy && phase != HOLD;
+  assign decided   = searching && !tx_sample;
+  assign climbing  = phase == START || phase == COARSE || phase == FINE || (phase == SEARCH && above);
+
+  assign hold_over    = holding && !tx_sample && window_low == HOLD_LAST;
+  assign abort        = searching && tx_sample;
+  assign raise        = decided && climbing && det && thr != TOP_TAP;
+  assign coarse_raise = raise && phase != FINE && thr <= TOP_TAP - COARSE_STEP;
+  assign top_reached  = decided && climbing && det && thr == TOP_TAP;
+  assign mark         = decided && det && (phase == CHECK || (phase == SEARCH && !above));
+  assign step_up      = mark && phase == SEARCH && !entered_above;
+  assign step_down    = decided && !det && phase == SEARCH && above && entered_above;
+  assign leave        = decided && (phase == CHECK ||
+                                    (phase == START && !det) ||
+                                    (phase == SEARCH && !above && (entered_above || !det)) ||
+                                    (phase == SEARCH && above && !entered_above && !det));
+  assign next_code    = leave && code_rx != LAST_CODE;
+  assign search_over  = leave && code_rx == LAST_CODE;
+  assign no_peak      = search_over && phase == START;
+
+  // Window ends with this tick's mark, for the closing tick.  An odd sum
+  // rounds down.
+  assign low_marked   = (mark && code_rx < window_low) ? code_rx : window_low;
+  assign high_marked  = (mark && code_rx > window_high) ? code_rx : window_high;
+  assign window_empty = low_marked > high_marked;
+  assign window_open  = window_low <= window_high;
+  assign window_sum   = {1'b0, low_marked} + {1'b0, high_marked};
+  assign centre       = window_sum[3:1];
+
+  assign failed = abort || top_reached || no_peak || (search_over && window_empty);
+  assign finish = failed || search_over;
+
+  always_comb begin
+    thr_next   = thr;
+    phase_next = phase;
+    if (begin_run) begin
+      thr_next   = 7'd0;
+      phase_next = HOLD;
+    end else if (hold_over) begin
+      phase_next = START;
+    end else if (coarse_raise) begin
+      thr_next   = thr + COARSE_STEP;
+      phase_next = COARSE;
+    end else if (raise) begin
+      thr_next   = thr + 7'd1;
+      phase_next = FINE;
+    end else if (decided && !det && phase == COARSE) begin
+      thr_next   = thr - COARSE_STEP + 7'd1;
+      phase_next = FINE;
+    end else if (decided && !det && phase == FINE) begin
+      thr_next   = thr - 7'd1;
+      phase_next = CHECK;
+    end else if (step_down) begin
+      thr_next   = thr - 7'd1;
+    end else if (step_up) begin
+      thr_next   = thr + 7'd1;
+    end else if (decided && phase == CHECK) begin
+      phase_next = SEARCH;
+    end
+  end
+
+  // GATE ENABLES
+  assign control_enable   = begin_run || finish;
+  assign threshold_enable = begin_run || hold_over || raise || step_up || step_down ||
+                            (decided && phase == CHECK) ||
+                            (decided && !det && (phase == COARSE || phase == FINE));
+  assign code_enable      = begin_run || next_code || finish;
+  assign window_enable    = begin_run || (holding && !hold_over) || mark || (raise && window_open);
+
+  // REQUEST
+  // The clear holds start_seen low while busy, so start is ignored then.
+  logic start_allowed;
+  assign start_allowed = rst_n && !busy;
+
+  always_ff @(posedge start or negedge start_allowed) begin
+    if (!start_allowed) start_seen <= 1'b0;
+    else                start_seen <= 1'b1;
+  end
+
+  // DIVIDE-BY-TWO
+  always_ff @(posedge root_clock or negedge rst_n) begin
+    if (!rst_n) decide <= 1'b0;
+    else        decide <= !decide;
+  end
+
+  // The comparator is left idle through the hold-off.  det_rst cannot
+  // glitch, because the phase and busy change only on sequencer edges, while
+  // decide is low.
+  assign det_rst = !(decide && searching);
+  assign cal_en  = busy;
 
   // SEQUENCER
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      state      <= IDLE;
-      request    <= 1'b1;
-      hold_count <= 4'd0;
-      phase      <= 4'd0;
-      sweep      <= 3'd0;
-      marks      <= 7'd0;
-      saturated  <= 1'b0;
-      code_rx    <= DEFAULT_CODE;
-      code_tx    <= DEFAULT_CODE;
-      thr        <= FIRST_TRIAL;
-      det_rst    <= 1'b1;
+  // tx_en enters through one register, so that every gate acts on the same
+  // sample of it.
+  always_ff @(posedge sequence_clock or negedge rst_n) begin
+    if (!rst_n) tx_sample <= 1'b0;
+    else        tx_sample <= tx_en;
+  end
+
+  always_ff @(posedge control_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_seen <= 1'b1;
       busy       <= 1'b0;
       done       <= 1'b0;
       err        <= 1'b0;
+      code_tx    <= DEFAULT_CODE;
+    end else if (begin_run) begin
+      reset_seen <= 1'b0;
+      busy       <= 1'b1;
+      done       <= 1'b0;
+      err        <= 1'b0;
     end else begin
-      case (state)
-        IDLE: begin
-          det_rst <= 1'b1;
-          if (request || start) begin
-            state      <= HOLD;
-            request    <= 1'b0;
-            hold_count <= 4'd0;
-            saturated  <= 1'b0;
-            thr        <= FIRST_TRIAL;
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            err        <= 1'b0;
-          end
-        end
+      busy <= 1'b0;
+      done <= 1'b1;
+      err  <= failed;
+      if (!failed) code_tx <= centre;
+    end
+  end
 
-        HOLD: begin
-          if (tx_en) begin
-            hold_count <= 4'd0;
-          end else if (hold_count == HOLD_LAST) begin
-            state   <= SWEEP;
-            phase   <= 4'd0;
-            sweep   <= 3'd0;
-            code_rx <= 3'd0;
-          end else begin
-            hold_count <= hold_count + 4'd1;
-          end
-        end
+  always_ff @(posedge threshold_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      thr   <= 7'd0;
+      phase <= HOLD;
+      above <= 1'b0;
+    end else begin
+      thr   <= thr_next;
+      phase <= phase_next;
+      above <= step_up || (above && !step_down && !raise && !begin_run);
+    end
+  end
 
-        SWEEP: begin
-          if (tx_en) begin
-            // Transmit during a sweep invalidates every mark, so give up at once.
-            state   <= IDLE;
-            code_rx <= code_tx;
-            det_rst <= 1'b1;
-            busy    <= 1'b0;
-            done    <= 1'b1;
-            err     <= 1'b1;
-          end else begin
-            phase <= phase + 4'd1;
-            if (mark_now) marks[mark_code] <= det;
+  always_ff @(posedge code_clock or negedge rst_n) begin
+    if (!rst_n)         code_rx <= DEFAULT_CODE;
+    else if (begin_run) code_rx <= FIRST_CODE;
+    else if (finish)    code_rx <= failed ? code_tx : centre;
+    else                code_rx <= gray_previous(code_rx);
+  end
 
-            if (close_bisection) begin
-              thr <= thr_next;
-              if (sweep == WINDOW_SWEEP) saturated <= any_marked && (thr == TOP_THR);
-            end
+  // A code left one tap above the peak hands that level to the next one.
+  always_ff @(posedge code_clock or negedge rst_n) begin
+    if (!rst_n) entered_above <= 1'b0;
+    else        entered_above <= next_code && phase == SEARCH && above;
+  end
 
-            if (decide_next) begin
-              det_rst <= 1'b0;
-            end else begin
-              det_rst <= 1'b1;
-              if (phase != 4'd15) begin
-                code_rx <= phase[3:1] + 3'd1;
-              end else if (sweep == WINDOW_SWEEP) begin
-                state <= CLOSE;
-              end else begin
-                sweep   <= sweep + 3'd1;
-                code_rx <= 3'd0;
-              end
-            end
-          end
-        end
-
-        CLOSE: begin
-          state   <= IDLE;
-          busy    <= 1'b0;
-          done    <= 1'b1;
-          err     <= failed;
-          code_rx <= failed ? code_tx : centre;
-          code_tx <= failed ? code_tx : centre;
-        end
-
-        default: state <= IDLE;
-      endcase
+  // The hold-off count ends at 7 in window_low with window_high at 0, which
+  // is the empty window the search starts from.  A raise empties it again.
+  always_ff @(posedge window_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      window_low  <= 3'd0;
+      window_high <= 3'd0;
+    end else if (begin_run) begin
+      window_low  <= 3'd0;
+      window_high <= 3'd0;
+    end else if (holding) begin
+      window_low <= tx_sample ? 3'd0 : window_low + 3'd1;
+    end else if (raise) begin
+      window_low  <= 3'd7;
+      window_high <= 3'd0;
+    end else begin
+      window_low  <= low_marked;
+      window_high <= high_marked;
     end
   end
 

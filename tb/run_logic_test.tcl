@@ -30,6 +30,8 @@ foreach tool {iverilog vvp} {
 }
 set sources [list \
     [file join $root rtl zaptrel_cal.sv] \
+    [file join $root rtl zaptrel_clock_gate.sv] \
+    [file join $root rtl zaptrel_clock_nor.sv] \
     [file join $root tb zaptrel_path_model.sv] \
     [file join $root tb zaptrel_cal_tb.sv]]
 foreach source $sources {

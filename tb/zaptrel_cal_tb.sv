@@ -1,33 +1,36 @@
-// Self-checking test of zaptrel_cal against a behavioural receive path.
+// Self-checking test of zaptrel_cal against the behavioural receive path.
 `timescale 1ns/1ps
 
 module zaptrel_cal_tb;
 
-  localparam real PERIOD      = 4.0;
-  localparam int  HOLD_CLOCKS = 16;
-  localparam int  CAL_CLOCKS  = 129;   // hold-off, seven sweeps and the closing clock
-  localparam int  WAIT_LIMIT  = 400;   // clocks allowed for any one wait
+  localparam real PERIOD        = 4.0;
+  localparam real DWELL         = 8.0;
+  localparam real FIRST_DECIDE  = 66.0;   // busy rising to the first decide clock
+  localparam int  TOP_TAP       = 127;
+  localparam int  WAIT_LIMIT    = 400;    // clocks for any one wait
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       start = 1'b0;
   logic       tx_en = 1'b0;
   logic       det;
   logic [2:0] code_rx;
   logic [2:0] code_tx;
-  logic [5:0] thr;
+  logic [6:0] thr;
   logic       det_rst;
+  logic       cal_en;
   logic       busy;
   logic       done;
   logic       err;
 
   zaptrel_cal dut (.*);
 
-  zaptrel_path_model #(.PERIOD(PERIOD)) path (
+  zaptrel_path_model path (
       .clk    (clk),
       .code_rx(code_rx),
       .thr    (thr),
       .det_rst(det_rst),
+      .cal_en (cal_en),
       .det    (det)
   );
 
@@ -46,16 +49,6 @@ module zaptrel_cal_tb;
   // CHECK BOOKKEEPING
   integer failures = 0;
   integer x_outputs = 0;
-  integer cycle = 0;
-  integer busy_rise = -1;
-  integer done_rise = -1;
-  integer first_decide = -1;
-  integer last_tx_high = -1;
-  logic   busy_before = 1'b0;
-  logic   done_before = 1'b0;
-  logic   code_tx_moved = 1'b0;
-  logic [2:0] code_tx_held;
-  logic [15:0] outputs;
 
   task automatic check(input string what, input logic ok);
     if (ok !== 1'b1) begin
@@ -64,169 +57,513 @@ module zaptrel_cal_tb;
     end
   endtask
 
+  // EVENT TIMES
+  realtime clk_rise = 0.0;
+  realtime busy_rise = -1.0;
+  realtime done_rise = -1.0;
+  realtime decide_start = -1.0;   // first decide clock of the calibration
+  realtime tx_fall = -1.0;
+  realtime tx_rise = -1.0;
+  int      done_count = 0;
+  int      busy_count = 0;
+  logic [2:0] code_tx_at_busy;
+
+  always @(posedge clk) clk_rise = $realtime;
+
+  always @(posedge busy) begin
+    busy_rise    = $realtime;
+    decide_start = -1.0;
+    busy_count++;
+    code_tx_at_busy = code_tx;
+    path.clear_record();
+    #0.01;
+    check("done falls as busy rises", done === 1'b0);
+    check("err clears as busy rises", err === 1'b0);
+  end
+
+  always @(posedge done) begin
+    done_rise = $realtime;
+    done_count++;
+    #0.01;
+    check("busy falls as done rises", busy === 1'b0);
+  end
+
+  always @(negedge done) begin
+    #0.01;
+    if (rst_n === 1'b1) check("done stays high until the next calibration", busy === 1'b1);
+  end
+
+  always @(negedge det_rst)
+    if (busy === 1'b1 && decide_start < 0.0) decide_start = $realtime;
+
+  // CODE ACTIVITY
+  // Changes of code_rx and the bits they toggle, per calibration.  Each
+  // toggle recharges receive-bank gates.
+  int         code_changes = 0;
+  int         code_toggles = 0;
+  int         changes_base = 0;
+  int         toggles_base = 0;
+  int         calibration_changes;
+  int         calibration_toggles;
+  logic [2:0] code_seen = 3'd4;
+  logic [2:0] code_flips;
+
+  // Icarus miscounts $countones of an expression, so the bits are summed.
+  always @(code_rx)
+    if (rst_n === 1'b1 && (^code_rx) !== 1'bx) begin
+      code_flips = code_rx ^ code_seen;
+      code_changes++;
+      code_toggles += int'(code_flips[0]) + int'(code_flips[1]) + int'(code_flips[2]);
+      code_seen = code_rx;
+    end else if ((^code_rx) !== 1'bx) begin
+      code_seen = code_rx;
+    end
+
+  always @(posedge done) begin
+    #0.02;
+    calibration_changes = code_changes - changes_base;
+    calibration_toggles = code_toggles - toggles_base;
+    changes_base = code_changes;
+    toggles_base = code_toggles;
+  end
+
+  always @(negedge tx_en) tx_fall = $realtime;
+  always @(posedge tx_en) tx_rise = $realtime;
+
+  // CONTINUOUS CHECKS
+  always @(det_rst)
+    if (rst_n === 1'b1)
+      check("det_rst changes only on a rising clk edge", $realtime == clk_rise);
+
+  always @(code_tx) begin
+    #0.01;
+    if (rst_n === 1'b1)
+      check("code_tx changes only as done rises", done_rise == $realtime - 0.01);
+  end
+
+  always @(err) begin
+    #0.01;
+    if (rst_n === 1'b1)
+      check("err changes only as done or busy rises",
+            done_rise == $realtime - 0.01 || busy_rise == $realtime - 0.01);
+  end
+
+  always @(cal_en or busy) begin
+    #0.01;
+    check("cal_en follows busy", cal_en === busy);
+  end
+
   // Runs just after every rising edge, once the logic has updated.
+  logic [18:0] outputs;
+
   always @(posedge clk) begin
-    cycle++;
     #0.1;
     if (rst_n === 1'b1) begin
-      outputs = {code_rx, code_tx, thr, det_rst, busy, done, err};
+      outputs = {code_rx, code_tx, thr, det_rst, cal_en, busy, done, err};
       for (int index = 0; index < $bits(outputs); index++)
         if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) x_outputs++;
-
-      if (busy === 1'b1 && busy_before !== 1'b1) begin
-        busy_rise     = cycle;
-        first_decide  = -1;
-        last_tx_high  = -1;
-        code_tx_held  = code_tx;
-        code_tx_moved = 1'b0;
-      end
       if (busy === 1'b1) begin
-        if (first_decide < 0 && tx_en === 1'b1) last_tx_high = cycle;
-        if (first_decide < 0 && det_rst === 1'b0) first_decide = cycle;
-        if (code_tx !== code_tx_held && !code_tx_moved) begin
-          code_tx_moved = 1'b1;
-          check("code_tx constant while busy", 1'b0);
-        end
+        check("code_tx constant while busy", code_tx === code_tx_at_busy);
+        check("busy and done never together", done === 1'b0);
       end else begin
         check("det_rst high while not busy", det_rst === 1'b1);
         check("code_rx equals code_tx while not busy", code_rx === code_tx);
       end
-      if (done === 1'b1 && done_before !== 1'b1) done_rise = cycle;
-      check("busy and done never together", !(busy === 1'b1 && done === 1'b1));
     end
-    busy_before = busy;
-    done_before = done;
   end
 
-  // STIMULUS HELPERS
+  // IDLE CLOCKS
+  // Rising edges of every gated clock that reach a register, counted from
+  // the end of a calibration to the next request.
+  logic idle = 1'b0;
+  int   idle_edges = 0;
+
+  always @(posedge dut.root_clock)      if (idle) idle_edges++;
+  always @(posedge dut.sequence_clock)  if (idle) idle_edges++;
+  always @(posedge dut.control_clock)   if (idle) idle_edges++;
+  always @(posedge dut.threshold_clock) if (idle) idle_edges++;
+  always @(posedge dut.code_clock)      if (idle) idle_edges++;
+  always @(posedge dut.window_clock)    if (idle) idle_edges++;
+
+  always @(posedge done) idle = 1'b1;
+
+  // REFERENCE
+  // The search, replayed on the path model's own decision function: the
+  // expected code and thr of every dwell and the outcome.
+  int         expect_code [$];
+  int         expect_thr [$];
+  int         last_raise;      // dwell of the last raise
+  logic [2:0] expect_result;
+  logic       expect_err;
+  logic [2:0] held_code = 3'd4;
+
+  function automatic logic trial(input int code, input int tap);
+    trial = path.decide(expect_code.size(), code, tap);
+    expect_code.push_back(code);
+    expect_thr.push_back(tap);
+  endfunction
+
+  task automatic predict;
+    int   order [8];
+    int   code;
+    int   tap;
+    int   first;
+    int   last;
+    int   sum;
+    logic found;
+    logic above;
+    logic coarse;
+    logic outcome;
+
+    order = '{4, 5, 7, 6, 2, 3, 1, 0};
+    expect_code.delete();
+    expect_thr.delete();
+    last_raise    = -1;
+    expect_err    = 1'b1;
+    expect_result = held_code;
+    found         = 1'b0;
+    above         = 1'b0;
+    tap           = 0;
+    first         = 8;
+    last          = -1;
+
+    for (int step = 0; step < 8; step++) begin
+      code = order[step];
+
+      // Entry: tap 0 until a tap is exceeded.  Then a code is tested at the
+      // peak, which marks it, and one tap above, in the order that starts at
+      // the tap the code before left.
+      if (!found) begin
+        if (!trial(code, tap)) continue;
+      end else if (!above) begin
+        if (!trial(code, tap)) continue;
+        if (code < first) first = code;
+        if (code > last) last = code;
+        tap++;
+        above = 1'b1;
+        if (!trial(code, tap)) continue;
+      end else begin
+        if (!trial(code, tap)) begin
+          tap--;
+          above = 1'b0;
+          if (trial(code, tap)) begin
+            if (code < first) first = code;
+            if (code > last) last = code;
+          end
+          continue;
+        end
+      end
+      above = 1'b0;
+
+      // Climb from the exceeded tap, by 8 and then by 1
+      coarse = 1'b1;
+      outcome = 1'b1;
+      while (outcome) begin
+        if (tap == TOP_TAP) return;
+        last_raise = expect_code.size() - 1;
+        found = 1'b1;
+        first = 8;
+        last  = -1;
+        if (coarse && tap <= TOP_TAP - 8) begin
+          tap += 8;
+          outcome = trial(code, tap);
+          if (!outcome) begin
+            tap -= 7;
+            coarse = 1'b0;
+            outcome = trial(code, tap);
+          end
+        end else begin
+          coarse = 1'b0;
+          tap++;
+          outcome = trial(code, tap);
+        end
+      end
+
+      // Mark at its own peak
+      tap--;
+      if (trial(code, tap)) begin
+        if (code < first) first = code;
+        if (code > last) last = code;
+      end
+    end
+    if (!found || last < 0) return;
+
+    sum           = first + last;
+    expect_result = 3'(sum / 2);
+    expect_err    = 1'b0;
+  endtask
+
+  // STIMULUS
+  int true_best = -1;   // least-loss code of the path, for the log
+
+  task automatic curve(input int best, input real peak_tap);
+    path.set_curve(best, peak_tap);
+    true_best = best;
+  endtask
+
+  task automatic levels(input real tap0, tap1, tap2, tap3, tap4, tap5, tap6, tap7);
+    real tap [8];
+    tap[0] = tap0;
+    tap[1] = tap1;
+    tap[2] = tap2;
+    tap[3] = tap3;
+    tap[4] = tap4;
+    tap[5] = tap5;
+    tap[6] = tap6;
+    tap[7] = tap7;
+    path.set_curve(0, 0.0);
+    true_best = 0;
+    for (int code = 0; code < 8; code++) begin
+      path.set_level(code, tap[code]);
+      if (tap[code] > tap[true_best]) true_best = code;
+    end
+  endtask
+
+  // Inputs change 1 ns after a rising edge, clear of every logic edge.
+  task automatic settle_after_edge;
+    @(posedge clk);
+    #1.0;
+  endtask
+
   task automatic request;
-    @(negedge clk);
+    settle_after_edge();
+    idle  = 1'b0;
     start = 1'b1;
-    @(negedge clk);
+    #(DWELL);
     start = 1'b0;
   endtask
 
-  task automatic wait_done(input string name);
-    int waited;
-    waited = 0;
-    while (!(done === 1'b1 && done_rise == cycle) && waited < WAIT_LIMIT) begin
-      @(posedge clk);
-      #0.2;
-      waited++;
-    end
-    check({name, ": done rose"}, waited < WAIT_LIMIT);
+  task automatic reset_logic;
+    settle_after_edge();
+    idle  = 1'b0;
+    rst_n = 1'b0;
+    #(3.0 * PERIOD);
+    rst_n = 1'b1;
+    held_code = 3'd4;
   endtask
 
-  task automatic expect_result(input string name, input logic [2:0] code, input logic failed);
-    int reference;
+  task automatic wait_done(input string name, input int count);
+    int waited;
+    waited = 0;
+    while (done_count <= count && waited < WAIT_LIMIT) begin
+      @(posedge clk);
+      waited++;
+    end
+    #0.2;
+    check({name, ": done rose"}, done_count > count);
+  endtask
+
+  task automatic wait_decisions(input int count);
+    int waited;
+    waited = 0;
+    while (path.decisions < count && waited < WAIT_LIMIT) begin
+      @(posedge clk);
+      waited++;
+    end
+  endtask
+
+  // Dwells recorded by the path model against the reference, in full or up
+  // to an abort.
+  task automatic compare_dwells(input string name, input logic whole);
+    int count;
+    logic same;
+    count = path.recorded_code.size();
+    if (whole) check({name, ": number of dwells"}, count == expect_code.size());
+    else check({name, ": dwells before the abort"}, count > 0 && count <= expect_code.size());
+    same = 1'b1;
+    for (int index = 0; index < count && index < expect_code.size(); index++)
+      if (path.recorded_code[index] != expect_code[index] ||
+          path.recorded_thr[index] != expect_thr[index]) begin
+        if (same)
+          $display("  dwell %0d: code %0d thr %0d, expected code %0d thr %0d", index,
+                   path.recorded_code[index], path.recorded_thr[index], expect_code[index],
+                   expect_thr[index]);
+        same = 1'b0;
+      end
+    check({name, ": code and thr of every dwell"}, same);
+  endtask
+
+  task automatic check_outcome(input string name, input logic [2:0] code, input logic failed);
     check({name, ": done"}, done === 1'b1);
     check({name, ": busy low"}, busy === 1'b0);
     check({name, ": err"}, err === failed);
     check({name, ": code_rx"}, code_rx === code);
     check({name, ": code_tx"}, code_tx === code);
-    reference = (last_tx_high > busy_rise) ? last_tx_high : busy_rise;
-    check({name, ": hold-off of 16 receive clocks"}, first_decide - 1 - reference == HOLD_CLOCKS);
-    check({name, ": 129 clocks from request to done"}, done_rise - reference == CAL_CLOCKS);
-    check({name, ": code_tx held while busy"}, !code_tx_moved);
-    $display("%-28s code_rx=%0d code_tx=%0d err=%0d thr=%0d clocks=%0d", name, code_rx, code_tx,
-             err, thr, done_rise - busy_rise);
+    if (!failed) held_code = code;
   endtask
 
-  task automatic calibrate(input string name, input logic [2:0] code, input logic failed);
+  task automatic finish_calibration(input string name);
+    realtime first_after;
+    compare_dwells(name, 1'b1);
+    check_outcome(name, expect_result, expect_err);
+    first_after = decide_start - ((tx_fall > busy_rise) ? tx_fall : busy_rise);
+    if (tx_fall > busy_rise)
+      check({name, ": hold-off after tx_en falls"}, first_after >= FIRST_DECIDE &&
+            first_after < FIRST_DECIDE + DWELL);
+    else
+      check({name, ": hold-off after busy rises"}, first_after == FIRST_DECIDE);
+    check({name, ": dwells from the first decide clock to done"},
+          done_rise - decide_start == DWELL * expect_code.size() - PERIOD / 2.0);
+    $display("%-32s best=%0d code=%0d err=%0d dwells %2d  %0.0f ns  code changes %2d toggles %2d",
+             name, true_best, code_rx, err, expect_code.size(), done_rise - busy_rise,
+             calibration_changes, calibration_toggles);
+  endtask
+
+  task automatic calibrate(input string name);
+    int count;
+    predict();
+    count = done_count;
     request();
-    wait_done(name);
-    expect_result(name, code, failed);
+    wait_done(name, count);
+    finish_calibration(name);
   endtask
 
-  task automatic reset_logic;
-    @(negedge clk);
-    rst_n = 1'b0;
-    repeat (3) @(negedge clk);
-    rst_n = 1'b1;
+  // A flat passband: the result must land within one code of the least-loss
+  // code as well as match the prediction.
+  task automatic calibrate_near_best(input string name);
+    calibrate(name);
+    check({name, ": within one code of the least-loss code"},
+          (code_rx > true_best ? code_rx - true_best : true_best - code_rx) <= 1);
+  endtask
+
+  task automatic abort_on_transmit(input string name, input int dwells);
+    int count;
+    int calibrations;
+    realtime reaction;
+    predict();
+    count = done_count;
+    calibrations = busy_count;
+    request();
+    while (busy_count == calibrations) @(posedge clk);
+    wait_decisions(dwells);
+    settle_after_edge();
+    tx_en = 1'b1;
+    wait_done(name, count);
+    reaction = done_rise - tx_rise;
+    compare_dwells(name, 1'b0);
+    check_outcome(name, held_code, 1'b1);
+    check({name, ": done within two dwells of tx_en"}, reaction > DWELL && reaction <= 2.0 * DWELL);
+    $display("%-32s code=%0d err=%0d after %0d dwells, %0.0f ns after tx_en  code changes %2d toggles %2d",
+             name, code_rx, err, path.recorded_code.size(), reaction, calibration_changes,
+             calibration_toggles);
+    #(3.0 * DWELL);
+    tx_en = 1'b0;
   endtask
 
   // CASES
   initial begin
-    int abort_edge;
+    int count;
+    int calibrations;
+    int visits;
 
-    path.set_peak(0, 150.0, 40.0);
-    repeat (3) @(negedge clk);
+    // Typical calibration, the one the current estimate uses
+    curve(3, 63.4);
+    predict();
+    #(PERIOD / 4.0);
+    rst_n = 1'b0;
+    #(2.5 * PERIOD);
     rst_n = 1'b1;
-    wait_done("best code 0 after reset");
-    expect_result("best code 0 after reset", 3'd0, 1'b0);
+    wait_done("best code 3 after reset", 0);
+    finish_calibration("best code 3 after reset");
+    check("best code 3 after reset: within one code of the least-loss code",
+          (code_rx > 3 ? code_rx - 3 : 3 - code_rx) <= 1);
 
-    path.set_peak(1, 150.0, 40.0);
-    calibrate("best code 1", 3'd1, 1'b0);
+    curve(0, 63.4);
+    calibrate_near_best("best code 0");
 
-    path.set_peak(6, 150.0, 40.0);
-    calibrate("best code 6", 3'd6, 1'b0);
+    curve(1, 40.7);
+    calibrate_near_best("best code 1");
 
-    path.set_peak(7, 150.0, 40.0);
-    calibrate("best code 7", 3'd7, 1'b0);
+    curve(6, 85.2);
+    calibrate_near_best("best code 6");
 
-    // Codes 2 to 5 pass, so the centre 3.5 rounds down.
-    path.set_flat(2, 5, 150.0, 60.0);
-    calibrate("flat window 2..5", 3'd3, 1'b0);
+    curve(7, 100.5);
+    calibrate_near_best("best code 7");
 
-    // Code 3 misses the bisection result (thr 32, 148 mV) but passes one step lower.
-    path.set_peak(4, 150.0, 40.0);
-    path.set_code(3, 146.0);
-    calibrate("neighbour one step down", 3'd3, 1'b0);
+    // Code 1 comes late and climbs from the peak of the codes before it,
+    // first in a coarse step.
+    levels(60.5, 63.5, 58.8, 58.2, 55.0, 56.0, 57.0, 57.5);
+    calibrate("best code passed over");
+    visits = 0;
+    for (int index = 0; index < expect_code.size(); index++)
+      if (expect_code[index] == 1 && expect_thr[index] == 67) visits++;
+    check("best code passed over: coarse step at code 1", visits == 1);
 
-    // Transmit at the request, then a one-clock transmit pulse inside the hold-off.
-    path.set_peak(5, 150.0, 40.0);
-    @(negedge clk);
+    // Code 4, the first one, exceeds every tap: coarse steps to tap 120,
+    // single steps to 127 and the decision there.  The failures keep code 1
+    // from the success before.
+    levels(-1.0, -1.0, -1.0, -1.0, 130.0, -1.0, -1.0, -1.0);
+    calibrate("top tap reached");
+    check("top tap reached: 23 dwells", expect_code.size() == 23);
+
+    curve(3, -0.5);
+    calibrate("no code above tap 0");
+    check("no code above tap 0: 8 dwells", expect_code.size() == 8);
+
+    // Code 4 dips out of the window, which still runs from code 3 to code 5.
+    curve(4, 70.2);
+    path.set_level(4, 60.0);
+    calibrate("code passed over in the window");
+
+    // The path drops after the last raise, so no mark follows.
+    curve(5, 50.3);
+    predict();
+    path.drift_after(last_raise + 1, -5.0);
+    calibrate("empty window");
+
+    // tx_en high at the request, low, then one pulse inside the hold-off
+    curve(5, 77.7);
+    predict();
+    count = done_count;
+    settle_after_edge();
     tx_en = 1'b1;
     request();
-    repeat (4) @(negedge clk);
+    #(5.0 * DWELL);
     tx_en = 1'b0;
-    repeat (10) @(negedge clk);
+    #(4.0 * DWELL);
     tx_en = 1'b1;
-    @(negedge clk);
+    #(DWELL);
     tx_en = 1'b0;
-    wait_done("hold-off restart");
-    expect_result("hold-off restart", 3'd5, 1'b0);
+    wait_done("tx_en in the hold-off", count);
+    finish_calibration("tx_en in the hold-off");
 
-    // Transmit during the third sweep.
-    path.set_peak(1, 150.0, 40.0);
+    curve(2, 58.9);
+    abort_on_transmit("tx_en in the search", 10);
+
+    curve(2, 58.9);
+    predict();
+    abort_on_transmit("tx_en in the window", last_raise + 3);
+
+    // start in the hold-off and in the search starts nothing more
+    curve(6, 44.4);
+    predict();
+    count = done_count;
+    calibrations = busy_count;
     request();
-    while (first_decide < 0 || cycle < first_decide + 40) @(negedge clk);
-    tx_en = 1'b1;
-    @(posedge clk);
-    #0.2;
-    abort_edge = cycle;
-    check("abort: done at once", done === 1'b1 && done_rise == abort_edge);
-    check("abort: busy low", busy === 1'b0);
-    check("abort: err", err === 1'b1);
-    check("abort: code_rx restored", code_rx === 3'd5);
-    check("abort: code_tx kept", code_tx === 3'd5 && !code_tx_moved);
-    check("abort: det_rst high", det_rst === 1'b1);
-    $display("%-28s code_rx=%0d code_tx=%0d err=%0d clocks=%0d", "transmit during sweep",
-             code_rx, code_tx, err, done_rise - busy_rise);
-    repeat (3) @(negedge clk);
-    tx_en = 1'b0;
+    #(4.0 * DWELL);
+    request();
+    wait_decisions(12);
+    request();
+    wait_done("start while busy", count);
+    finish_calibration("start while busy");
+    #(30.0 * DWELL);
+    check("start while busy: one calibration", busy_count == calibrations + 1 && busy === 1'b0);
 
-    // No code reaches even the lowest threshold.
-    path.set_peak(3, 10.0, 5.0);
-    calibrate("empty window", 3'd5, 1'b1);
-
-    // The detector is above the top of the DAC range.
-    path.set_peak(2, 300.0, 40.0);
-    calibrate("top threshold marked", 3'd5, 1'b1);
-
-    path.set_peak(6, 150.0, 40.0);
-    calibrate("recovery after failures", 3'd6, 1'b0);
-
-    // A failure with no success since reset falls back to code 4.
-    path.set_peak(3, 10.0, 5.0);
+    // Failure right after reset falls back to code 4.
+    curve(3, -0.5);
+    count = done_count;
     reset_logic();
-    wait_done("empty window after reset");
-    expect_result("empty window after reset", 3'd4, 1'b1);
+    predict();
+    wait_done("no code above tap 0 after reset", count);
+    finish_calibration("no code above tap 0 after reset");
+    check("no code above tap 0 after reset: code 4", code_rx == 3'd4);
 
-    path.set_peak(2, 150.0, 40.0);
-    calibrate("best code 2 after reset", 3'd2, 1'b0);
+    curve(6, 72.1);
+    calibrate("recovery after failures");
 
-    repeat (4) @(negedge clk);
+    #(4.0 * DWELL);
+    check("no gated clock edge outside a calibration", idle_edges == 0);
+    $display("gated clock edges outside a calibration = %0d", idle_edges);
     failures = failures + path.violations;
     $display("model_violations = %0d", path.violations);
     $display("failures = %0d", failures);

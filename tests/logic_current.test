@@ -76,19 +76,79 @@ test undeclared_identifier {a change of an undeclared identifier fails} -body {
 } -result {1 1}
 
 # ESTIMATE
-# 40 registers with about 5 fF of clock pin and wire each, and at least 5 uW
-# of internal clock power each, put the first calibration well above 100 uA.
-# Every net toggling on every clock would stay below 2 mA.
+# The divide-by-two alone draws about 7 uA from its clock pin at 250 MHz, and
+# every net of the logic toggling on every clock would stay below 2 mA.
 test first_calibration {the estimate over the first calibration is positive and sane} -body {
     lassign [estimate first -vcd $tb_vcd] status output
     set total [expr {[regexp -line {^logic_current_ua = ([0-9.]+)$} $output -> value] ? $value : -1}]
     set clock [expr {[regexp -line {^logic_clock_ua = ([0-9.]+)$} $output -> value] ? $value : -1}]
     puts "first calibration: logic_current_ua = $total, logic_clock_ua = $clock"
-    list $status [expr {$total >= 100.0 && $total <= 2000.0}] \
-        [expr {$clock >= 20.0 && $clock <= 500.0 && $clock < $total}] \
+    list $status [expr {$total >= 20.0 && $total <= 2000.0}] \
+        [expr {$clock >= 5.0 && $clock < $total}] \
         [regexp {estimate from a Yosys mapping without placement or routing} $output] \
-        [regexp {activity window: 22\.000 ns to 538\.000 ns \(516\.0 ns\)} $output]
-} -result {0 1 1 1 1}
+        [regexp {activity window: 20\.000 ns to 300\.000 ns \(280\.0 ns\)} $output] \
+        [regexp {whose 18 outputs match the run} $output]
+} -result {0 1 1 1 1 1}
+
+# Last rise of done in the dump of the logic (in ps), returned in ns.  Only
+# the logic is dumped, so done is declared once.
+proc last_done {path} {
+    set text [read_file $path]
+    set marker [string first "\$enddefinitions" $text]
+    if {![regexp {\$var\s+\S+\s+1\s+(\S+)\s+done\s+\$end} $text -> done]} { return -1 }
+    set time 0
+    set last -1
+    foreach token [regexp -all -inline {\S+} [string range $text $marker end]] {
+        if {[regexp {^#(\d+)$} $token -> time]} { continue }
+        if {$token eq "1$done"} { set last $time }
+    }
+    return [expr {$last / 1000.0}]
+}
+
+# With no calibration running, only the root clock gate sees clk.
+test idle_window {between calibrations the estimate is the closed root gate alone} -body {
+    set from [expr {[last_done $tb_vcd] + 8.0}]
+    lassign [estimate idle -vcd $tb_vcd -from $from -to [expr {$from + 24.0}]] status output
+    set total [expr {[regexp -line {^logic_current_ua = ([0-9.]+)$} $output -> value] ? $value : -1}]
+    set clock [expr {[regexp -line {^logic_clock_ua = ([0-9.]+)$} $output -> value] ? $value : -1}]
+    puts "idle: logic_current_ua = $total, logic_clock_ua = $clock"
+    list $status [expr {$total > 0.0 && $total < 10.0}] [expr {$total - $clock < 0.5}]
+} -result {0 1 1}
+
+# A netlist that differs from the run must not give a figure.
+test other_logic {a mapped netlist whose outputs differ from the run fails} -body {
+    set text [read_file [file join $root rtl zaptrel_cal.sv]]
+    set changed [string map {"thr - COARSE_STEP + 7'd1" "thr - COARSE_STEP + 7'd2"} $text]
+    write_file [file join $scratch other.sv] $changed
+    lassign [estimate other -vcd $tb_vcd -rtl [file join $scratch other.sv]] status output
+    list [expr {$text ne $changed}] [expr {$status != 0}] \
+        [regexp {does not reproduce thr\[\d\] of the run inside the window \(first difference} \
+             $output] [regexp {logic_current_ua} $output]
+} -result {1 1 1 0}
+
+# A co-simulation image compiled before the RTL last changed: its dump
+# carries a parameter that the RTL no longer has.
+test stale_image {a run from an image older than the RTL is named as such} -body {
+    set text [read_file $tb_vcd]
+    set text [string map [list "\$scope module dut \$end\n" \
+        "\$scope module dut \$end\n\$var parameter 32 ~~~~ WINDOW_OFFSET \$end\n" \
+        "\$dumpall\n" "\$dumpall\nb1 ~~~~\n"] $text]
+    write_file [file join $scratch stale.vcd] $text
+    lassign [estimate stale -vcd [file join $scratch stale.vcd] -from 20 -to 300] status output
+    list [expr {$status != 0}] [regexp {run was made from other logic} $output] \
+        [regexp {WINDOW_OFFSET 1 in the run, absent in the RTL} $output] \
+        [regexp {logic_current_ua} $output]
+} -result {1 1 1 0}
+
+test changed_parameter {a run whose parameter value differs from the RTL fails} -body {
+    set text [read_file $tb_vcd]
+    if {![regexp {\$var parameter 3 (\S+) HOLD_LAST \$end} $text -> id]} { error "no HOLD_LAST" }
+    set text [string map [list "\nb111 $id\n" "\nb110 $id\n"] $text]
+    write_file [file join $scratch changed.vcd] $text
+    lassign [estimate changed -vcd [file join $scratch changed.vcd]] status output
+    list [expr {$status != 0}] [regexp {HOLD_LAST 6 in the run, 7 in the RTL} $output] \
+        [regexp {logic_current_ua} $output]
+} -result {1 1 0}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -465,7 +465,7 @@ test average-4.28 {average of a ramp over a non-uniform grid} -body {
 # 1 GHz, 1 V sine into R = 1 kohm, C = 0.1 pF: v(b) is 0.84673 V at
 # -122.142 degrees, v(a) - v(b) is 0.53202 V.
 proc tran {name vectors layout} {
-    meas::read_wrdata [file join [simulate meas_tran.sp] $name] $vectors $layout
+    meas::read_wrdata [file join [simulate meas_tran.sp] $name] $vectors 5e-9 $layout
 }
 
 test wrdata-4.29 {paired and single layouts hold the same data} -body {
@@ -499,17 +499,29 @@ proc cutTran {name how} {
     switch -- $how {
         middle {set text [string range $text 0 $lastLine+30]}
         field {set text [string range [string trimright $text] 0 end-4]}
+        row {
+            set lines [split [string trimright $text \n] \n]
+            set text [join [lrange $lines 0 [expr {[llength $lines] * 3 / 4}]] \n]\n
+        }
     }
     writeFile $name $text
 }
 
 test wrdata-3.6 {wrdata cut in the middle of a row fails} -body {
-    meas::read_wrdata [cutTran cut_middle.txt middle] 3
+    meas::read_wrdata [cutTran cut_middle.txt middle] 3 5e-9
 } -returnCodes error -match glob -result {*truncated*}
 
 test wrdata-3.7 {wrdata cut inside the last number fails} -body {
-    meas::read_wrdata [cutTran cut_field.txt field] 3
+    meas::read_wrdata [cutTran cut_field.txt field] 3 5e-9
 } -returnCodes error -match glob -result {*truncated*}
+
+test wrdata-3.8 {wrdata cut at a row boundary fails on its stop time} -body {
+    meas::read_wrdata [cutTran cut_row.txt row] 3 5e-9
+} -returnCodes error -match glob -result {*truncated: the record ends at*}
+
+test wrdata-3.9 {the whole record reaches its stop time} -body {
+    expr {[lindex [dict get [meas::read_wrdata [cutTran whole.txt none] 3 5e-9] time] end] == 5e-9}
+} -result 1
 
 # CODES
 test code-5.1 {best code at the first code} -body {
@@ -626,27 +638,27 @@ test garbled-6.11 {exactly zero reflection has no return loss} -body {
 } -returnCodes error -match glob -result {*unbounded*}
 
 test garbled-6.12 {missing wrdata file fails} -body {
-    meas::read_wrdata [file join $scratch nothing.txt] 3
+    meas::read_wrdata [file join $scratch nothing.txt] 3 1e-12
 } -returnCodes error -match glob -result {*cannot open*}
 
 test garbled-6.13 {non-numeric wrdata value fails} -body {
-    meas::read_wrdata [writeFile letter.txt " 0 1 0 2\n 1e-12 x 1e-12 3\n"] 2
+    meas::read_wrdata [writeFile letter.txt " 0 1 0 2\n 1e-12 x 1e-12 3\n"] 2 1e-12
 } -returnCodes error -match glob -result {*not a number*}
 
 test garbled-6.14 {time that goes back fails} -body {
-    meas::read_wrdata [writeFile back.txt " 0 1 0 2\n 2e-12 1 2e-12 3\n 1e-12 1 1e-12 3\n"] 2
+    meas::read_wrdata [writeFile back.txt " 0 1 0 2\n 2e-12 1 2e-12 3\n 1e-12 1 1e-12 3\n"] 2 2e-12
 } -returnCodes error -match glob -result {*does not increase*}
 
 test garbled-6.15 {time columns that disagree fail} -body {
-    meas::read_wrdata [writeFile disagree.txt " 0 1 0 2\n 1e-12 1 2e-12 3\n"] 2
+    meas::read_wrdata [writeFile disagree.txt " 0 1 0 2\n 1e-12 1 2e-12 3\n"] 2 1e-12
 } -returnCodes error -match glob -result {*time columns disagree*}
 
 test garbled-6.16 {wrdata with one row fails} -body {
-    meas::read_wrdata [writeFile onerow.txt " 0 1 0 2\n"] 2
+    meas::read_wrdata [writeFile onerow.txt " 0 1 0 2\n"] 2 0
 } -returnCodes error -match glob -result {*at least 2*}
 
 test garbled-6.17 {unknown layout fails} -body {
-    meas::read_wrdata [writeFile layout.txt " 0 1 0 2\n 1e-12 1 1e-12 3\n"] 2 pairs
+    meas::read_wrdata [writeFile layout.txt " 0 1 0 2\n 1e-12 1 1e-12 3\n"] 2 1e-12 pairs
 } -returnCodes error -match glob -result {*paired or single*}
 
 test garbled-6.18 {lists of unequal length fail} -body {

@@ -24,7 +24,7 @@ proc switchFile {} {
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set channel [open [file join $scratch .spiceinit] w]
-    foreach library {psp103.osdi r3_cmc.osdi} {
+    foreach library {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
         puts $channel "osdi '[file join $osdi $library]'"
     }
     close $channel
@@ -34,7 +34,7 @@ proc switchFile {} {
         cornerRES.lib res_typ cornerCAP.lib cap_typ} {
         append deck ".lib [file join $models $library] $corner\n"
     }
-    foreach cell {rx_cell tx_cell lshift rxdrv detector strongarm} {
+    foreach cell {rx_cell tx_cell lshift bankrail rxdrv detector strongarm} {
         set netlist [file join $root build xschem $cell.spice]
         if {![file exists $netlist]} {
             error "netlist $netlist is missing (make netlists)"
@@ -47,7 +47,7 @@ vdd vdd 0 1.2
 vddh vddh 0 3.3
 vlo lo 0 0
 vhi hi 0 1.2
-xdut ant rx tx lo lo hi lo lo hi lo lo lo lo lo lo lo hi lo vthr det vdd vddh 0 zaptrel
+xdut ant rx tx lo lo hi lo lo hi lo lo lo lo lo lo lo lo hi lo lo vthr det vdd vddh 0 zaptrel
 rthr vthr 0 1k
 vp1 ant 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rx 0 dc 0 ac 0 portnum 2 z0 50

@@ -18,7 +18,6 @@ gives unit Q 25 on (8.2 ohm) and halves the unit off;
 step 12.5 fF, span 88 fF over the eight codes} 280 -220 0 0 0.2 0.2 {}
 T {pull-ups to the bit's complement: no static current;
 7.7k, 3.9k, 1.9k settle each branch in under 1 ns} 280 220 0 0 0.2 0.2 {}
-T {WIRE LOAD ESTIMATES} -520 200 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=rf}
 C {iopin.sym} -500 -180 0 0 {name=p2 lab=acg}
 C {ipin.sym} -500 -160 0 0 {name=p3 lab=on}
@@ -30,7 +29,7 @@ C {ipin.sym} -500 -60 0 0 {name=p8 lab=bb0}
 C {ipin.sym} -500 -40 0 0 {name=p9 lab=bb1}
 C {ipin.sym} -500 -20 0 0 {name=p10 lab=bb2}
 C {iopin.sym} -500 0 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=168u ng=42 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p12 lab=rf}
 C {lab_pin.sym} -20 0 0 0 {name=p13 lab=g}
 C {lab_pin.sym} 20 30 0 1 {name=p14 lab=acg}
@@ -47,7 +46,7 @@ C {lab_pin.sym} 200 150 0 0 {name=p21 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 320 -100 0 0 {name=C2 model=cap_cmim w=4.35e-6 l=4.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=p22 lab=rf}
 C {lab_pin.sym} 320 -70 0 0 {name=p23 lab=x0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=M2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 40 0 0 {name=M2 l=0.13u w=80u ng=20 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 10 0 1 {name=p24 lab=x0}
 C {lab_pin.sym} 280 40 0 0 {name=p25 lab=b0}
 C {lab_pin.sym} 320 70 0 1 {name=p26 lab=vss}
@@ -58,7 +57,7 @@ C {lab_pin.sym} 400 170 0 0 {name=p29 lab=x0}
 C {sg13g2_pr/cap_cmim.sym} 520 -100 0 0 {name=C3 model=cap_cmim w=4.35e-6 l=4.35e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=p30 lab=rf}
 C {lab_pin.sym} 520 -70 0 0 {name=p31 lab=x1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 40 0 0 {name=M3 l=0.13u w=80u ng=20 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 40 0 0 {name=M3 l=0.13u w=80u ng=20 m=2 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 10 0 1 {name=p32 lab=x1}
 C {lab_pin.sym} 480 40 0 0 {name=p33 lab=b1}
 C {lab_pin.sym} 520 70 0 1 {name=p34 lab=vss}
@@ -69,7 +68,7 @@ C {lab_pin.sym} 600 170 0 0 {name=p37 lab=x1}
 C {sg13g2_pr/cap_cmim.sym} 720 -100 0 0 {name=C4 model=cap_cmim w=4.35e-6 l=4.35e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=p38 lab=rf}
 C {lab_pin.sym} 720 -70 0 0 {name=p39 lab=x2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 40 0 0 {name=M4 l=0.13u w=80u ng=20 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 40 0 0 {name=M4 l=0.13u w=80u ng=20 m=4 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 10 0 1 {name=p40 lab=x2}
 C {lab_pin.sym} 680 40 0 0 {name=p41 lab=b2}
 C {lab_pin.sym} 720 70 0 1 {name=p42 lab=vss}
@@ -77,15 +76,3 @@ C {lab_pin.sym} 720 40 0 1 {name=p43 lab=vss}
 C {sg13g2_pr/rhigh.sym} 800 140 0 0 {name=R5 w=2e-6 l=2.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 110 0 0 {name=p44 lab=bb2}
 C {lab_pin.sym} 800 170 0 0 {name=p45 lab=x2}
-C {capa.sym} -480 300 0 0 {name=C5 m=1 value=6f
-* estimated wire load: RF strap from shunt drain to the bank row}
-C {lab_pin.sym} -480 270 0 0 {name=p46 lab=rf}
-C {lab_pin.sym} -480 330 0 0 {name=p47 lab=vss}
-C {capa.sym} -380 300 0 0 {name=C6 m=1 value=4f
-* estimated wire load: acg strap}
-C {lab_pin.sym} -380 270 0 0 {name=p48 lab=acg}
-C {lab_pin.sym} -380 330 0 0 {name=p49 lab=vss}
-C {capa.sym} -280 300 0 0 {name=C7 m=1 value=1f
-* estimated wire load: gate strap}
-C {lab_pin.sym} -280 270 0 0 {name=p50 lab=g}
-C {lab_pin.sym} -280 330 0 0 {name=p51 lab=vss}

@@ -21,7 +21,6 @@ T {24.5 fF unit, binary 1:2:4; 72 um hv switch per unit
 gives unit Q 12 on; off drains pulled to the 1.2 V complement,
 so an off switch holds 1.2 V plus half the RF swing} 280 -220 0 0 0.2 0.2 {}
 T {pull-ups to the bit's complement: no static current} 280 220 0 0 0.2 0.2 {}
-T {WIRE LOAD ESTIMATES} -520 300 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -200 0 0 {name=p1 lab=rf}
 C {iopin.sym} -500 -180 0 0 {name=p2 lab=acg}
 C {ipin.sym} -500 -160 0 0 {name=p3 lab=on}
@@ -33,12 +32,12 @@ C {ipin.sym} -500 -60 0 0 {name=p8 lab=bb0}
 C {ipin.sym} -500 -40 0 0 {name=p9 lab=bb1}
 C {ipin.sym} -500 -20 0 0 {name=p10 lab=bb2}
 C {iopin.sym} -500 0 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=10u ng=1 m=36 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=10u ng=1 m=36 rfmode=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p12 lab=rf}
 C {lab_pin.sym} -20 0 0 0 {name=p13 lab=g1}
 C {lab_pin.sym} 20 30 0 1 {name=p14 lab=mid}
 C {lab_pin.sym} 20 0 0 1 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=M2 l=0.45u w=10u ng=1 m=90 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 0 120 0 0 {name=M2 l=0.45u w=10u ng=1 m=90 rfmode=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=p16 lab=mid}
 C {lab_pin.sym} -20 120 0 0 {name=p17 lab=g2}
 C {lab_pin.sym} 20 150 0 1 {name=p18 lab=acg}
@@ -61,7 +60,7 @@ C {lab_pin.sym} 200 210 0 0 {name=p29 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 320 -100 0 0 {name=C2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=p30 lab=rf}
 C {lab_pin.sym} 320 -70 0 0 {name=p31 lab=x0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=M3 l=0.45u w=12u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 300 40 0 0 {name=M3 l=0.45u w=12u ng=1 m=6 rfmode=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 10 0 1 {name=p32 lab=x0}
 C {lab_pin.sym} 280 40 0 0 {name=p33 lab=b0}
 C {lab_pin.sym} 320 70 0 1 {name=p34 lab=vss}
@@ -72,7 +71,7 @@ C {lab_pin.sym} 400 170 0 0 {name=p37 lab=x0}
 C {sg13g2_pr/cap_cmim.sym} 520 -100 0 0 {name=C3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=p38 lab=rf}
 C {lab_pin.sym} 520 -70 0 0 {name=p39 lab=x1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 40 0 0 {name=M4 l=0.45u w=12u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 500 40 0 0 {name=M4 l=0.45u w=12u ng=1 m=12 rfmode=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 10 0 1 {name=p40 lab=x1}
 C {lab_pin.sym} 480 40 0 0 {name=p41 lab=b1}
 C {lab_pin.sym} 520 70 0 1 {name=p42 lab=vss}
@@ -83,7 +82,7 @@ C {lab_pin.sym} 600 170 0 0 {name=p45 lab=x1}
 C {sg13g2_pr/cap_cmim.sym} 720 -100 0 0 {name=C4 model=cap_cmim w=4.0e-6 l=4.0e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=p46 lab=rf}
 C {lab_pin.sym} 720 -70 0 0 {name=p47 lab=x2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 40 0 0 {name=M5 l=0.45u w=12u ng=1 m=24 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_nmos.sym} 700 40 0 0 {name=M5 l=0.45u w=12u ng=1 m=24 rfmode=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 10 0 1 {name=p48 lab=x2}
 C {lab_pin.sym} 680 40 0 0 {name=p49 lab=b2}
 C {lab_pin.sym} 720 70 0 1 {name=p50 lab=vss}
@@ -91,15 +90,3 @@ C {lab_pin.sym} 720 40 0 1 {name=p51 lab=vss}
 C {sg13g2_pr/rhigh.sym} 800 140 0 0 {name=R7 w=2e-6 l=2.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 110 0 0 {name=p52 lab=bb2}
 C {lab_pin.sym} 800 170 0 0 {name=p53 lab=x2}
-C {capa.sym} -480 400 0 0 {name=C5 m=1 value=8f
-* estimated wire load: RF strap across the stack and bank}
-C {lab_pin.sym} -480 370 0 0 {name=p54 lab=rf}
-C {lab_pin.sym} -480 430 0 0 {name=p55 lab=vss}
-C {capa.sym} -380 400 0 0 {name=C6 m=1 value=4f
-* estimated wire load: acg strap}
-C {lab_pin.sym} -380 370 0 0 {name=p56 lab=acg}
-C {lab_pin.sym} -380 430 0 0 {name=p57 lab=vss}
-C {capa.sym} -280 400 0 0 {name=C7 m=1 value=3f
-* estimated wire load: mid node strap}
-C {lab_pin.sym} -280 370 0 0 {name=p58 lab=mid}
-C {lab_pin.sym} -280 430 0 0 {name=p59 lab=vss}

@@ -9,16 +9,26 @@ module zaptrel_cal_cosim (
     input  wire       det,
     output wire [2:0] code_rx,
     output wire [2:0] code_tx,
-    output wire [5:0] thr,
+    output wire [6:0] thr,
     output wire       det_rst,
+    output wire       cal_en,
     output wire       busy,
     output wire       done,
     output wire       err
 );
 
+  // The registers' resets act on an edge of rst_n, and rst_n is already low
+  // when the run starts.  It is unknown for the first picosecond, as at
+  // power-up, so that its fall to 0 resets the logic.
+  reg power_up = 1'b1;
+
+  initial #0.001 power_up = 1'b0;
+
+  wire reset_n = power_up ? 1'bx : rst_n;
+
   zaptrel_cal dut (
       .clk    (clk),
-      .rst_n  (rst_n),
+      .rst_n  (reset_n),
       .start  (start),
       .tx_en  (tx_en),
       .det    (det),
@@ -26,6 +36,7 @@ module zaptrel_cal_cosim (
       .code_tx(code_tx),
       .thr    (thr),
       .det_rst(det_rst),
+      .cal_en (cal_en),
       .busy   (busy),
       .done   (done),
       .err    (err)

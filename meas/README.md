@@ -42,13 +42,13 @@ The code procs take a dict of code to loss at 27 GHz. Codes are decimal integers
 
 ## Transients
 
-`read_wrdata` reads `wrdata` output. The default layout is `paired`, with a time column before every vector. With `set wr_singlescale` there is one time column first, and the layout is `single`. A header row from `set wr_vecnames` is accepted. Time must increase strictly, and the time columns of one row must agree.
+`read_wrdata` reads `wrdata` output. The default layout is `paired`, with a time column before every vector. With `set wr_singlescale` there is one time column first, and the layout is `single`. A header row from `set wr_vecnames` is accepted. Time must increase strictly, and the time columns of one row must agree. A file cut at a row boundary still parses, so the last time must reach the stop time that the deck asked for.
 
 Time steps are not uniform, so every integral is trapezoidal on the samples. A window end that falls between samples gets an interpolated value.
 
 | proc | returns |
 | --- | --- |
-| `read_wrdata path vectors ?layout?` | dict with `time`, `vectors` (one value list each) and `names` |
+| `read_wrdata path vectors stop ?layout?` | dict with `time`, `vectors` (one value list each) and `names` |
 | `tone times values freq t0 t1` | `{amplitude phase}` of `A cos(2 pi f t + phase)`, with phase in degrees and `t` absolute time |
 | `envelope times values freq ?periods? ?start?` | list of `{window_centre amplitude}` over consecutive windows of `periods` periods (default 1) |
 | `settling envelope tedge db count` | time from `tedge` to the last exit from +/- `db` around the final value |
@@ -60,7 +60,7 @@ Time steps are not uniform, so every integral is trapezoidal on the samples. A w
 
 The `tone` window must hold a whole number of periods. In `settling`, the final value is the mean of the last `count` windows. The exit time is interpolated linearly to the band edge, and only windows centred at or after `tedge` are considered. It is an error when the envelope never leaves the band after the edge, or when the record ends less than `count` windows after the last exit.
 
-Note that a record which ends during a slow drift can pass the `settling` checks. When the drift over the last windows stays within the band, a time is returned although the envelope has not reached its true final value. Test `settling-4.20` shows this case and fails for now.
+Note that a record which ends during a slow drift can pass the `settling` checks when the drift over the last windows stays within the band. Test `settling-4.20` holds a record that ends before its envelope settles, and it passes: the envelope is still outside the band in the last windows, so `settling` fails as it should.
 
 In `p1db`, the small-signal gain is the mean over the lowest `count` steps (default 3). The compression point is interpolated between the two steps that bracket the 1 dB drop. A drop inside the lowest steps, or none at all, is an error.
 

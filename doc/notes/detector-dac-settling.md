@@ -1,37 +1,56 @@
-# The threshold DAC settled too slowly after a code change
+# The threshold string settles too slowly after a code change
 
 ## What failed
 
-With a 14 kohm string and 2 um / 6 um tree switches, vtap was 5 to 8 LSB away
-from its final value 3.5 ns after a change from code 63 to 32 (tt). The
-requirement is a tenth of a step.
+- 6-bit string, first cut. With a 14 kohm string and 2 um / 6 um tree
+  switches, vtap was 5 to 8 steps from its final value 3.5 ns after a change
+  from code 63 to 32 (tt). A 7 kohm string and 0.7 um to 2 um switches
+  brought that to 0.12 of a step, but the string drew 56 uA from vthr.
+- 7-bit string at 90 kohm (4.4 uA from vthr). With 0.5 um switches in the
+  lower levels and 1 um and 2 um above, vtap was 9.7 mV (6 steps) high 6 ns
+  after the change from 63 to 64, and 3.9 mV low after 64 to 63.
 
 ## Cause
 
-Every code change moves the nodes of the tree from one tap to another, and
-vtap itself moves by up to 0.25 V. That charge lands on the string, which has
-the tree's junction and channel capacitance (about 0.5 pF) hanging on its
-taps. The string then relaxes with a time constant near 1.4 ns. Changes that
-flip all the low bits (63 to 32, 31 to 32) are the worst, because every node in
-half of the tree moves.
+- A code change connects vtap to tree nodes that still sit on the path of
+  the previous code. For 63 to 64, the upper half of the tree was pointing at
+  tap 127 (0.39 V), so its nodes dump their charge on vtap when thr6 rises,
+  and that charge drains through about 25 kohm of string and switches.
+  Every change of thr6 is of this kind, and in ratio terms so are the
+  changes at the other levels, because the taps are geometric.
+- The bench's buffers drove thr directly, while thb came from the cell's
+  own inverter with 64 gates on it. The switches that turned on and the ones
+  that turned off at a node did not switch together, so their channel charge
+  reached the string as a spike of up to 45 mV before it cancelled.
+- Without C1 and C2 in the comparator, its gated clock edges moved vtap by
+  +26 mV and -32 mV (see strongarm-kickback.md).
 
 ## Fix
 
-- String at 7 kohm (rppd 8 um wide; 0.6 um is the shortest segment, above the
-  0.5 um minimum) instead of 14 kohm.
-- Tree switches of 0.7 um, 1 um and 2 um from the taps up, which cuts the
-  tree's capacitance on the string.
-- vthr through 200 ohm instead of 1 kohm.
-
-Wider switches made it worse: 4 um in the upper levels gave 0.4 LSB against
-0.15 LSB with 2 um.
+- Each bit now drives the tree through its own pair: thb from a 1 um / 0.5 um
+  inverter, and thd, the true level, from a small inverter and a second
+  1 um / 0.5 um one, so both edges reach the switches together.
+- 0.5 um switches at every level. Wider upper switches lower the path
+  resistance but hold more of the old path's charge.
+- C1 and C2 back in the comparator.
 
 ## Where it stands
 
-The bench's settling run steps from 63, 0, 31, 16, 48 and 33 back to 32, each
-3.5 ns before a decision. The worst error is 0.12 LSB (tt), so the tenth of a
-step is still missed by a little. The string now draws 56 uA from vthr; a
-lower string resistance settles faster but draws more, and was not tried.
+bench/detcmp.sp steps 64, 63, 64, 57, 64, 56, 64 with two decisions per
+code, and compares vtap at the first decision after each change with vtap at
+the second. At tt the residue is 0.71 of a step for a one-tap change, 0.76
+for seven taps and 0.64 for eight, against a third. Decisions at a held code
+repeat within 0.02 mV, so the comparator is not the cause.
+
+What is left is the charge of the old path, and it cannot be sized away
+within 5 uA of string current. Two ways out were not tried: a tree whose
+unused half is parked next to the selected half (the upper half at tap 64
+while thr6 is 0, the lower half at tap 63 while it is 1, and the same at
+every level), which needs gated selects for each level, or a source follower
+on vtap, which costs current and adds its own offset.
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic. The first-cut figures come from ngspice decks run outside signoff;
+the present figures from `signoff sim signoff/zaptrel.toml detcmp --corner tt
+--out build/detector/signoff-detcmp` (settle_1tap_lsb, settle_7tap_lsb,
+settle_8tap_lsb).

@@ -19,5 +19,17 @@ The taps are drawn for 0.145 dB. The steps are 0.144 to 0.146 dB at tt, and
 the same head model gives 0.148 dB at most at -40 C. The span falls from 9.3 dB
 to 9.1 dB of vtap.
 
+## 7-bit string
+
+The 7-bit string keeps the 0.145 dB design step. Its segments run from 39 ohm
+at the bottom to 2.6 kohm at the top, so each is drawn at the narrowest width
+(0.5, 1, 2, 4 or 8 um) that keeps it at least 1 um long, and the head share
+changes along the string. The steps are 0.144 to 0.146 dB at tt and 0.143 to
+0.149 dB at ff_cold (-40 C, bcs resistors).
+
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic. The 6-bit figures come from ngspice decks run outside signoff. The
+7-bit figures are dac_step_min_db and dac_step_max_db of `signoff sim
+signoff/zaptrel.toml detcmp --corner tt --out build/detector/signoff-detcmp`
+and of the same command with `--corner ff_cold --out
+build/detector/signoff-detcmp-ff_cold`.

@@ -28,11 +28,24 @@ third of a step (1.16 %, 0.05 dB). The 5 kohm gate resistor also left only
 
 ## Where it stands
 
-The bench's estimate at the trip point (code 32, 139 mV, tt) is 1.81 mV for
-the detector, 0.77 mV for the comparator with the DAC's kT/C, and 0.30 mV of
-reset kT/C: 2.00 mV rms against 1.57 mV for a third of a step. This is still
-open. About 43 % of the detector's noise power is R3, 33 % the two detector
+The first cut's estimate at its trip point (code 32, 139 mV, tt) was 1.81 mV
+for the detector, 0.77 mV for the comparator with the DAC's kT/C, and
+0.30 mV of reset kT/C: 2.00 mV rms against 1.57 mV for a third of a step.
+About 43 % of the detector's noise power was R3, 33 % the two detector
 devices and 23 % the mirror, so more current alone does not close it.
 
+The 7-bit string has to hold a 14 dB spread of vdet over the corners (see
+detector-bias-spread.md), so at tt the decision for the -10 dBm tone now sits
+near 60 mV instead of 139 mV, and a third of a step is 0.68 mV. The
+detector's share is unchanged in relative terms (1.3 % of vdet), but the
+comparator's is not, and its input pair was cut from 4 um to 3 um to save
+current. The bench's estimate at code 71 (60.5 mV, tt) is 0.79 mV for the
+detector, 0.72 mV for the comparator with the string and tree, and 0.20 mV
+of reset kT/C: 1.08 mV rms against 0.68 mV.
+
+Closing it needs both a quieter comparator (a larger pair, and more charge
+per decision than its 6 uA share allows) and a larger detected signal per
+unit of noise, for instance a longer integration than the 4 ns decide clock.
+
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic. The first-cut figures come from ngspice decks run outside signoff. The present figures are the noise_*_est_mv and step_third_mv of `signoff sim signoff/zaptrel.toml detcmp --corner tt --out build/detector/signoff-detcmp`; they are estimates from .noise at a held operating point, not simulated decisions.

@@ -23,7 +23,10 @@ shrinks the span that the DAC covers in detected power.
 The fit now gives -25.5 mV with 45 fF on vdet, which is -19 mV scaled to the
 old capacitance. At code 32 (138 mV) a DAC step of 0.145 dB is then 0.12 dB of
 detected power, and the 63 steps cover 7.5 dB of detected power, not 9.1 dB.
-This narrower span is what the schematic's span budget uses.
+The 7-bit string is placed from vdet measured at the decision at every
+corner (see detector-bias-spread.md), so this offset is inside its span
+figures. With the gated clock, the comparator's clock no longer falls inside
+the integration, so the second cause above is gone.
 
 ## Runs
 Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.

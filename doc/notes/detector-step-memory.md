@@ -25,10 +25,23 @@ is 1.16 %, so the decision at +-1/3 step depended on history.
   M3 and M4 and runs at 4.4 uA, and C1 (1 pF) on nb takes the charge from the
   RF gate, so nb moves by about 0.2 mV instead.
 
-The difference fell to 0.35 % (0.5 mV at 150 mV, 70 mV tone, tt). The repeat
-run at tt (eight decisions at +1/3 and eight at -1/3 step, each after a +4 dB
-or -6 dB step) has no wrong decision. The remaining 0.35 % is about a third of
-the margin at 1/3 step and adds to the noise in the decision budget.
+The difference fell to 0.35 % (0.5 mV at 150 mV, 70 mV tone, tt), with no
+wrong decision in the first cut's repeat run.
+
+## Where it stands
+
+cal_en now switches the bias off between calibrations, and nb must charge
+again within the 64 ns hold-off. M2 is half the width of M3 and runs at
+2.2 uA, and C1 is 100 fF (8.2 um square). After cal_en rises, vdet at the
+decision is within 1.3 % of its final value after 42 ns, 0.15 % after 50 ns
+and 0.01 % after 58 ns (tt, 63 mV tone); with 1 pF it would take several hundred ns.
+
+The smaller C1 lets nb move more after a tone step. The repeat run of
+bench/detcmp.sp prints memory_mv, the spread of vdet - vtap at the decision
+between a test level that follows +4 dB and the same level after -6 dB:
+0.62 mV at 57 mV (1.1 %), nearly a third of a step, where the first cut had
+0.35 %. No decision of that run was wrong. A way out is a bias that stays on at a few hundred nA outside a
+calibration and keeps nb charged, which the 5 uA idle budget allows.
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic. The first-cut figures come from ngspice decks run outside signoff. The start-up figures come from a deck of the same kind with cal_en rising at the start of the run; memory_mv from `signoff sim signoff/zaptrel.toml detcmp --corner tt --out build/detector/signoff-detcmp`.

@@ -15,12 +15,16 @@ added 50 to 60 fF: vtap measured 115 fF at 3 GHz against 58 fF on vdet.
 
 ## Fix
 
-- Smaller switches: 0.7 um in the two lower levels, 1 um and 2 um above (this
-  also speeds up the DAC, see detector-dac-settling.md).
-- C4 on vtap is sized with the tree in place, from an .ac run at 3 GHz:
-  3.3 um square on vtap against 4.5 um on vdet gives 45 fF and 43 fF.
-- The remaining differential kick within the decision window is below 1 mV
-  (see strongarm-kickback.md).
+- Smaller switches: 0.7 um in the two lower levels, 1 um and 2 um above in
+  the 6-bit tree, 0.5 um at every level in the 7-bit tree.
+- C4 on vtap is sized with the tree in place, from an .ac run at 3 GHz with
+  the comparator attached and in reset. With C3 at 7.9 um square on vdet
+  and C4 at 7.8 um on vtap, vdet measures 105.6 fF and vtap 105.2 fF (tt,
+  code 64).
+- C3 grew from 4.5 um to 7.9 um when the string went to 7 bits, to place the
+  detected range on the string (see detector-bias-spread.md), and C4 grew
+  with it.
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic. The capacitances come from .ac decks run outside signoff while
+the cell was designed, with the comparator attached.

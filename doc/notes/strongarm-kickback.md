@@ -5,30 +5,48 @@
 Every clock edge of the PMOS-input StrongARM moved a floating 70 fF input by
 about 48 mV: up when clk rises (tail and p nodes charge), down when clk falls
 (p nodes reset to vss). vtap recovers through the DAC, but vdet is the
-integrator and keeps the charge. The falling edge comes in the middle of the
-integration, so it left a static step of about -48 mV on vdet, a third of the
-signal.
+integrator and keeps the charge. While the comparator fired on every clock,
+the falling edge came in the middle of the integration and left a static step
+of about -48 mV on vdet, a third of the signal.
 
 ## Cause
 
-The input pair (4 um in two fingers) couples the tail and drain swings into
-its gates through Cgs and Cgd, and nothing cancels that charge.
+The input pair couples the tail and drain swings into its gates through Cgs
+and Cgd, and nothing cancels that charge.
 
-## Fix
+## First fix
 
-- C1 and C2 (cap_cmim) from an inverted clock to each input carry the opposite
-  charge. Sized at 1.55 um square (3.6 fF), the net kick of the falling edge
-  on a floating input is within a few mV near 0.12 V.
-- The first version drove C1 and C2 from clkb, whose edge is much faster than
-  the rise of tail and p. The two charges then arrived at different times:
-  -43 mV at 150 ps into the decision, and -16 mV between a floating vdet and a
-  resistive vtap, which moved the trip point by about 0.5 dB. C1 and C2 now
-  have their own 0.5 um long inverter (clkn), whose edge lines up with the
-  p nodes; the differential kick inside the decision window is below 1 mV.
+C1 and C2 (cap_cmim, 3.6 fF) from a slow inverted clock (clkn) to each input
+carried the opposite charge, and left a differential kick below 1 mV inside
+the decision window.
 
-The cancellation depends on the input level by about 6 mV per 90 mV of input,
-so a static, level-dependent offset remains. It is the same for every decision
-at a given code and only moves the threshold.
+## Present fix
+
+The clock gate now passes only the edge that ends a decide clock, so the
+comparator's clock rises at the decision and falls 2 ns later, in the settle
+clock, while vdet is held in reset. No edge falls inside an integration any
+more, so we first removed C1, C2 and clkn to save their charge (see
+strongarm-gate-current.md). With the string at 90 kohm that was wrong:
+without them each gated edge moved vtap by +26 mV and -32 mV, and vtap was
+still 0.2 mV (an eighth of a step) from its level 6 ns after the falling edge.
+
+- C1 and C2 are back, at 1.35 um square for the 3 um input pair, driven by
+  the slow clkn from the gated clock. vtap then stays within 1.5 mV of its
+  level through the rising edge, and returns to within 0.02 mV before the
+  next decision.
+- The falling edge still gives a short dip on vtap (clkn and the p nodes do
+  not line up exactly), which coincides with the code change and recovers
+  with the string.
+- vdet and vtap carry matched capacitance at 3 GHz (105 fF each, see
+  detector-vtap-capacitance.md), so what remains of the rising kick is
+  common mode.
+- The input PMOS pair's gate capacitance depends on where the tail floats in
+  reset, which follows the lower input. vdet's capacitance, and with it the
+  detector gain, therefore moves a little with vtap. In the bench's trip
+  runs vdet came out 1.5 % above the value predicted from a run at code 64
+  once vtap sat at the trip level, 14 mV higher. The bench finds the trip at
+  the code it tests for this reason.
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic. bench/detcmp.sp prints kick_residue_mv, the spread of vtap over
+the decisions of its repeat run.

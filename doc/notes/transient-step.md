@@ -21,3 +21,15 @@ transients. XSPICE bridges cut trtol to 1, which halves the step, so the
 calibration deck sets xtrtol back to 7. Logic levels
 reach the switch through 1 kohm with 50 ps edges instead of through standard
 cells. The detector is held to a small device count.
+
+## The extracted switch stopped at its first steps
+With the extracted cells, the p1db deck at ff_cold stopped with "timestep too
+small" between 1.2 and 2.2 ps, on varying nodes, after an operating point that
+needed gmin stepping (deck runs outside signoff, 2026-12-23). A 0.5 ps step
+or a ramped tone did not help. A shunt of 1e12 ohm on every node
+(`rshunt`) together with a little damping of the trapezoidal rule
+(`xmu=0.49`, against 0.5 for the pure rule) passed in the two runs that tried
+it, and each alone failed in one of them. The transient benches use both. On
+a 27 GHz series RLC of Q near 1 at a 3 ps step, xmu 0.49 reads the amplitude
+0.9 % low, against 0.07 % for the pure rule, so receive loss from a
+transient reads a little high.
