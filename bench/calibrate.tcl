@@ -12,7 +12,7 @@ set near_start 26.5e9
 set near_stop 27.5e9
 set tone_dbm -10.0                   ;# nominal; `--at tone=DBM` sets another
 set reset_code 4
-set tran_stop 520e-9
+set tran_stop 480e-9
 set settle_after_done 4e-9
 set tone_window 5e-9
 set idle_after_done 14e-9
