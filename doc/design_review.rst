@@ -25,7 +25,7 @@ First review
        code.
      - blocks cal_code
      - The loss row comes first and the filter is tuned flat. The threshold
-       is a fine DAC found by bisection on the peak. In the first cut the
+       is a fine DAC searched up to the peak. In the first cut the
        27 GHz loss has a shallow minimum at code 1 to 2 at tt, because the
        bank's on switches add loss with every code while the wide passband
        retunes slowly (see doc/notes/bank-loss-slope.md).
@@ -34,13 +34,13 @@ First review
      - The detector's gain moves 3 to 5 dB over temperature and process, more
        than a coarse threshold ladder covers.
      - blocks cal_code
-     - thr[5:0] selects equal-ratio taps of a resistor string from vthr.
+     - thr[6:0] selects equal-ratio taps of a resistor string from vthr.
      - cal_code at ss_hot, ss_cold and ff_cold with one vthr (open)
    * - R3
      - A window cut off at code 0 or 7 pulls its centre toward code 4.
      - blocks cal_code
-     - The logic finds the highest threshold with any mark and then sweeps
-       one DAC step lower.
+     - The logic climbs the threshold to the peak, and the window holds only
+       the codes that reach the peak tap (see C9).
      - Icarus test, best code at 0, 1, 6 and 7
    * - R4
      - Comparator kickback on a slowly settling detector node leaves a
@@ -73,20 +73,20 @@ First review
      - margin on rx_il
      - The first transmit coupling capacitor is kept at 125 fF, so the on
        stack loads the junction by Ron times (w C01t) squared.
-     - rx_il at tt; ss_hot open
+     - rx_il at every corner
    * - R9
      - A models configuration simulates schematics unless a cell has a layout
        key.
      - blocks rx_il, rx_iso
-     - Layout keys come with the drawn cells.
-     - open (rx_cell and tx_cell not drawn)
+     - rx_cell and tx_cell have layout keys in signoff/zaptrel.toml, with
+       the extraction that layout/merge_fingers.tcl writes.
+     - the sign-off report names both cells as extracted in every run
    * - R10
      - Off hv devices exceed 3.63 V at 14 dBm and ff_cold.
      - damages devices
      - Off transmit gates rest at vdd instead of 0 V, so the off stack holds
        vddh minus vdd at DC.
-     - p1db prints hv_vgd_peak_v and hv_vds_peak_v; the ff_cold crossing run
-       is open
+     - hv_stress row (p1db.hv_stress_v at ff_cold, every terminal pair)
    * - R11
      - The first sweep starts before the receive arm has settled.
      - blocks cal_code
@@ -97,8 +97,10 @@ First review
      - vdd at 1.08 V against vddh at 3.63 V is in no corner.
      - margin on settle
      - The level shifter's pull-downs (8 um by 0.45 um) are far stronger
-       than its pull-ups (0.5 um by 1 um).
-     - lshift crossing run (open)
+       than its pull-ups (0.5 um by 1 um), and pre-drivers keep the latch
+       nodes light.
+     - make crossings, corner ss_cold_split_supply (built, not run yet,
+       listed)
    * - R13
      - hv bank switches cannot give +/-12 % at Q 25.
      - transmit loss, no row
@@ -108,8 +110,12 @@ First review
      - The longest run threatens the CI time.
      - CI time
      - Four mismatch samples, trapezoidal integration at a 3 ps step, and
-       logic inputs driven through resistors rather than cells. One
-       calibrate run still takes 14.6 minutes of CPU against 12.
+       logic inputs driven through resistors rather than cells. The drawn
+       cells' extraction has its fingers merged, without which the
+       transients run several times slower
+       (doc/notes/extraction-fingers.md). One calibrate run on the
+       extracted core with the new detector still takes far longer than
+       its budget (listed as calibrate_cpu).
      - CI log, README results; the CPU time is listed
 
 Second review
@@ -128,9 +134,11 @@ Second review
      - The extracted core has no wire or via resistance, so a resonator's Q
        and the on resistance read high.
      - margin on rx_il, rx_iso
-     - The drawn cells will be extracted with resistance on the RF, acg and
-       ground nets, or get series resistors from their squares and vias.
-     - open (cells not drawn)
+     - Each layout script prints the resistance of its RF, acg and ground
+       wiring from its squares and vias, and the assembly carries those
+       figures as series resistors at the cells' ports (0.17 to 0.50 ohm).
+       They cost about 0.6 dB of receive loss at tt.
+     - every calibrate run (rx_il, rx_iso on the extracted core)
    * - S2
      - Off transmit bank switches with drains at vddh exceed 3.63 V.
      - damages devices
@@ -140,10 +148,11 @@ Second review
      - The threshold span leaves no room for offset, and a saturated
        detector gives a wrong code without err.
      - blocks cal_code
-     - err is set when thr 63 is marked during bisection. The DAC span is
-       sized for gain, loss, tone and offset together. Mismatch seeds at
-       ff_cold and ss_hot are open.
-     - Icarus test (thr 63 marked); corner mismatch open
+     - err is set when the top tap (127) is reached with det still 1. The
+       7-bit string's span is sized for gain, loss, tone and offset
+       together. Mismatch seeds at ff_cold and ss_hot are built as make
+       cal-mismatch and not run yet.
+     - Icarus test (top tap reached); corner mismatch listed
    * - S4
      - The detector cannot tell the settle clock from the decide clock, and
        det is read a clock early.
@@ -196,9 +205,14 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - The calibration drew 573 uA at tt against 120 uA, with the string's
        55.6 uA from vthr left out.
      - blocks cal_current
-     - CAL_C2_FIX
+     - The plan's clocking (request latch, root and register clock gates,
+       125 MHz sequencer), a search that changes the code 8 or 9 times per
+       calibration, cal_en on the detector, the string and the comparator,
+       a string of 4.4 uA, and vdd, vddh and vthr counted together. Still
+       over the row after three recorded attempts, because the standard-cell
+       logic alone is estimated at over 100 uA (doc/notes/cal-current.md).
      - calibrate.cal_current_ua with its parts (cal_vdd_ua, cal_vddh_ua,
-       cal_vthr_ua, cal_logic_ua) at tt
+       cal_vthr_ua, cal_logic_ua) at tt; open in signoff/pending
    * - C3
      - The logic's clock, the comparator, the detector and the string ran
        outside a calibration, about 400 uA all the time.
@@ -221,14 +235,20 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
        the one before only every second dwell.
      - calibration time and CPU time
      - det is sampled on the falling edge 2 ns after the decision, where
-       thr and the code change, leaving the string 6 ns to settle.
+       thr and the code change, leaving the string 6 ns to settle. The
+       string settles a one-tap change to 0.71 of a step in that time, over
+       the repeatability budget (listed).
      - Icarus test (dwells of each calibration); calibrate.cal_time_ns
    * - C6
      - A search with many registers clocked every dwell cannot meet the
        logic's share of the current.
      - blocks cal_current
-     - CAL_C6_FIX
-     - calibrate.cal_logic_ua at tt
+     - Only registers that change are clocked, behind clock gates, and the
+       search visits each code once, climbing the threshold in steps of
+       eight and then one. The estimate is 137.8 uA for the Icarus test's
+       typical calibration, over the 65 uA share; the divide-by-two and the
+       root gate as transistor cells are the next lever.
+     - calibrate.cal_logic_ua at tt; open in signoff/pending
    * - C7
      - An on transmit bank gate sat at vddh, 3.63 V at ff_cold, so the
        drain's swing below ground took it over the hv rating.
@@ -241,14 +261,17 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - A 6-bit string could not hold the detected peak over the corners and
        a tone 3 dB above nominal, which failed with err.
      - blocks cal_code
-     - A 7-bit geometric string, searched coarse then fine.
-     - calibrate.peak_tap at every corner; make targets at -13 and -7 dBm
+     - A 7-bit geometric string of 0.145 dB steps over 18.4 dB, searched in
+       steps of eight taps and then one.
+     - calibrate.peak_tap at every corner; make cal-tone at -13 and -7 dBm
+       (not run yet, listed)
    * - C9
      - A window one step below the peak marked four codes or more on a flat
        curve, which pulled the result two codes from a best code at 0 or 7.
      - blocks cal_code
-     - The window sits at the highest tap any code exceeded, and its centre
-       rounds toward the search's best code.
+     - The window holds the codes that reach the peak tap itself, and a
+       code that climbs past it clears the window, so only codes at the
+       peak are marked.
      - Icarus cases, best code 0, 1, 3, 6 and 7 within one code
    * - C10
      - The p1db post script printed the top step when the compression
@@ -277,4 +300,4 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
        the machine.
      - CI can fail for memory
      - The decks save only the vectors that their measurements read.
-     - CAL_C13_COVER
+     - peak memory of one calibrate run in the README

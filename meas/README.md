@@ -85,4 +85,4 @@ This runs every `tests/*.test` file in its own tclsh. It exits non-zero when a t
 
 ## Logic current
 
-`meas/logic_current.tcl` is a script of its own, not part of the package. It estimates the calibration logic's average current from a VCD of a co-simulation: Yosys maps zaptrel_cal onto the kit's standard cells, OpenSTA reads the mapped netlist with the VCD's activity, and an estimated clock network and data-wire load are added. It prints `logic_current_ua` and `logic_clock_ua` and says that the figure is an estimate without routing.
+`meas/logic_current.tcl` is a script of its own, not part of the package. It estimates the calibration logic's average current from a VCD of a co-simulation: Yosys maps zaptrel_cal onto the kit's standard cells (the clock gates onto sg13g2_lgcp_1), the run's inputs are replayed on the mapped netlist in Icarus, which must give the run's outputs, and OpenSTA reads that activity for every net; an estimated clock network and data-wire load are added. The script needs Yosys, Icarus Verilog and OpenSTA, and it stops when the RTL differs from the one that made the VCD. It prints `logic_current_ua` and `logic_clock_ua` and says that the figure is an estimate without routing.

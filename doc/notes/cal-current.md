@@ -1,38 +1,47 @@
-# Current during calibration is nearly five times the row
+# Current during calibration is over the row
 
 ## What was found
-The calibrate bench at tt printed cal_current_ua = 573 against the 120 uA
-row: 131 uA from the analog rails and an estimated 441 uA for the logic
-(whole sign-off run of 2026-12-23, schematic).
-
-| Part | Current | Source of the figure |
-|---|---|---|
-| Receive bank sweep (gates, bank nodes, drivers) | about 99 uA | transient of the switch run outside signoff at tt, code_rx stepping 0 to 7 every 8 ns with the detector held in reset: 126 uA from vdd, less the 27 uA the calibrate run shows during its hold-off |
-| Detector, comparator and leakage | about 27 uA | calibrate run, vdd during the 64 ns hold-off |
-| vddh (level shifters' vdd-absent clamps) | 3 to 4 uA | calibrate run |
-| Logic, estimated | 441 uA, of which 110 uA clock network | OpenSTA on a Yosys mapping with the run's own VCD |
-
-Before the rxdrv fix (doc/notes/rxdrv-latch.md) the analog part was 204 uA
-at tt, because a bit's pull-ups fought its own gate driver during each code.
+The first cut drew 573 uA at tt during a calibration against the 120 uA row:
+131 uA from the analog rails and an estimated 441 uA for the logic, with
+another 55.6 uA from vthr into the threshold string left out (whole sign-off
+run of 2026-12-23, schematic). The calibrate bench now counts vdd, vddh and
+vthr together with the logic's estimate and prints each part.
 
 ## Cause
-- The receive bank switches are sized for a unit Q of 25 (80 um per unit,
-  560 um per cell), so each sweep of codes 0 to 7 moves about 6 pC of gate
-  and bank-node charge from vdd.
-- The logic has about 40 registers clocked at 250 MHz for the whole 516 ns,
-  and each register's clock pin costs several microwatts on its own. The
-  plan's 40 uA share allows about 130 fF switched per cycle, less than the
-  clock pins alone.
-
-## Handling
-cal_current stays unmet and listed. The candidates are a Gray-order sweep
-(one bank bit toggles per code step, about 40 % less bank charge), bank
-switches sized for a unit Q nearer 15, and gating the clock of the registers
-that change once per sweep. Each changes the logic or the bank's loss slope
-(doc/notes/bank-loss-slope.md), so they are left for the corner work, where
-the calibration contrast is judged at every corner.
+- The logic is made of the kit's standard cells. From the typical Liberty a
+  register costs about 40 fJ per clock event, and a clock gate about 2.4 uA
+  at 250 MHz even when closed. A calibration needs several hundred register
+  clock events in a few hundred ns, and the divide-by-two and the root clock
+  gate run at 250 MHz for the whole of it.
+- Every code change toggles receive-bank gates of 0.2 to 0.8 pF and the bank
+  drain nodes at 1.2 V.
+- The first detector, comparator and string ran all the time.
 
 ## Attempts
 1. Complement inverters of their own in rxdrv (doc/notes/rxdrv-latch.md):
    analog part 204 to 131 uA, total 649 to 573 uA at tt (calibrate bench,
-   `signoff sim` runs of 2026-12-22 and 2026-12-23, schematic). Still missed.
+   `signoff sim` runs of 2026-12-22 and 2026-12-23, schematic).
+2. The plan's calibration: a request latch and root clock gate, a 125 MHz
+   sequencer, clock gates on the held registers, the rising coarse-then-fine
+   search over three sweeps of the codes, and cal_en powering the detector,
+   the string (4.4 uA from vthr) and the comparator. The logic's estimate for
+   the Icarus test's typical calibration was 108.9 uA over 376 ns, and the
+   co-simulated whole switch at tt drew about 40 uA in the receive bank
+   alone (runs of 2026-12-23, estimate from a Yosys mapping).
+3. A search that visits each code once, so that the code changes 8 or 9
+   times per calibration instead of 23. The calibration's charge stayed
+   about the same (38.6 against 40.9 pC in the logic for the test's typical
+   case), but it is shorter, so the logic's average rose to 137.8 uA over
+   280 ns (Icarus test and estimate, 2026-12-23). The receive bank's share
+   falls by about the ratio of code changes. The whole-switch figure of this
+   attempt is in the README's results.
+
+## What is left
+The logic's fixed-rate parts (divide-by-two 14.9 uA, root clock gate 9.6 uA,
+sequencer clock gate 6.1 uA, clock wire 2.3 uA, tx_en register 2.3 uA in the
+estimate) could move into transistor cells of the analog top, where a dynamic
+divider costs a fraction of a standard-cell register. That removes at most
+about 35 uA, which still leaves the logic over 100 uA, so cal_current stays
+open. The root gate and clock wire also draw 5.75 uA while idle if clk keeps
+running, over the switch's 5 uA idle budget, so clk would have to stop
+upstream between calibrations.
