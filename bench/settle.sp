@@ -50,16 +50,17 @@ rtx tx 0 50
 xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 det_rst cal_en clk vthr det vdd_ip vddh_ip 0 zaptrel
 
-* Gear integration: the trapezoidal rule stops the extracted switch in its
-* first picoseconds at one corner or another whatever its print step, damping
-* or shunts (transient-step.md). Gear damps the carrier by a constant factor,
-* which the envelope's settling, read against its own final value, does not see.
-.option method=gear reltol=1e-3
+* xmu 0.49 and rshunt: pure trapezoidal integration stops the extracted switch in its
+* first picoseconds at ff_cold (timestep too small); see transient-step.md
+.option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12
+
+* The 0.3 ps print step only sets the first steps, which at 3 ps stop the
+* extracted switch at ff_cold; the 3 ps limit sets the rest.
 
 .control
 set num_threads=1
 save v(txs) v(rx) v(tx)
-tran 3p 160n 0 3p
+tran 0.3p 160n 0 3p
 wrdata settle.dat v(txs) v(rx) v(tx)
 .endc
 .end

@@ -7,10 +7,9 @@
 lj ant nlj 199.3p
 rlj nlj vss 2.254
 
-* receive resonators: each tunes its node (extracted cell, coupling
-* capacitors, bank) to the passband; R1 carries both couplings, so less L.
-* Tuned on the extracted cells, which add about 60 fF to each node; a tuning
-* that puts the least-loss code at 3 to 4 costs 0.5 dB (doc/notes/bank-loss-slope.md)
+* receive resonators, tuned on the extracted cells (about 60 fF more per node)
+* R1 carries both couplings, so it takes less L. A tuning that puts the
+* least-loss code at 3 or 4 costs 0.5 dB (doc/notes/bank-loss-slope.md).
 lr1 r1 nlr1 95.48p
 rlr1 nlr1 acgr1 1.080
 lr2 r2 nlr2 106.98p
@@ -25,7 +24,7 @@ rlt2 nlt2 acgt2 1.172
 
 * RECEIVE ARM
 * C01r and C12r are capacitive J-inverters (the quarter-wave inverters of the
-* prototype); their shunt parts are absorbed into the junction and resonators.
+* prototype). Their shunt parts are absorbed into the junction and resonators.
 xc01r ant r1 cap_cmim w=10.44e-6 l=10.44e-6 m=1
 * J12 of the second-order prototype, 199 fF
 xc12r r1 r2 cap_cmim w=11.47e-6 l=11.47e-6 m=1
@@ -51,7 +50,7 @@ xt2 t2w acgt2w ton tbias tb0 tb1 tb2 tbb0 tbb1 tbb2 vsst2 tx_cell
 * Extraction is capacitance only, so each cell's RF, acg and ground wiring
 * stands here as a series resistor, from the layout script's squares and vias
 * at typical sheet resistance. The transmit stack's mid-node strap is added
-* to its RF figure; ground takes the larger of its two paths.
+* to its RF figure. Ground takes the larger of its two paths.
 rwr1 r1 r1w 0.267
 rwar1 acgr1 acgr1w 0.197
 rwvr1 vssr1 vss 0.268
@@ -68,7 +67,7 @@ rwvt2 vsst2 vss 0.273
 * DRIVERS
 xdrv tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2 ron rbias rb0 rb1 rb2
 + rbb0 rbb1 rbb2 tbb0 tbb1 tbb2 vdd vss rxdrv
-* arm state: tbias rests at 0 V on, vddh off; the gate line rests at vdd when off
+* arm state lines, tbias at 0 V on and vddh off, the gate line at vdd when off
 xls0 tx_en tbias ton vdd vddh vddh vdd vss lshift
 * transmit bank: on gates at the rail below vddh
 xrail vddh vdd vbank vss bankrail

@@ -27,4 +27,5 @@ M10 was later cut to 0.5 um, which halves the charge it leaves on vdet when it
 turns off (see detector-static-offset.md).
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic: ngspice decks of the first cut's detector and comparator, run
+outside signoff on 2026-12-22.

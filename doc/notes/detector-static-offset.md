@@ -29,4 +29,5 @@ figures. With the gated clock, the comparator's clock no longer falls inside
 the integration, so the second cause above is gone.
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic: ngspice decks of the first cut's detector, run outside signoff on
+2026-12-22.

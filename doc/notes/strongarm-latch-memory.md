@@ -25,4 +25,5 @@ eight decisions were right, so history now moves the trip point by less than
 0.1 mV.
 
 ## Runs
-Schematic. The figures above come from ngspice decks run outside signoff while the cell was designed (2026-12-22); the final tt figures of bench/detcmp.sp were repeated by `make detcmp` on 2026-12-23.
+Schematic: ngspice decks of the first cut's comparator, run outside signoff
+on 2026-12-22.

@@ -29,7 +29,17 @@ needed gmin stepping (deck runs outside signoff, 2026-12-23). A 0.5 ps step
 or a ramped tone did not help. A shunt of 1e12 ohm on every node
 (`rshunt`) together with a little damping of the trapezoidal rule
 (`xmu=0.49`, against 0.5 for the pure rule) passed in the two runs that tried
-it, and each alone failed in one of them. The transient benches use both. On
-a 27 GHz series RLC of Q near 1 at a 3 ps step, xmu 0.49 reads the amplitude
-0.9 % low, against 0.07 % for the pure rule, so receive loss from a
-transient reads a little high.
+it, and each alone failed in one of them. On a 27 GHz series RLC of Q near 1
+at a 3 ps step, xmu 0.49 reads the amplitude 0.9 % low, against 0.07 % for
+the pure rule, so receive loss from a transient reads a little high.
+
+That did not hold for the settle deck. Tried on the four corners' decks of
+one sign-off run, each of a 3 ps, 1 ps and 0.3 ps first step, xmu 0.45 and
+their pairs stopped at one corner or another. Gear integration started at
+all four, but the transmit envelope it gave at tt and ff_cold still left the
+0.5 dB band 25 windows before the next edge, so no settling time could be
+read. A limit of 50 Newton iterations per step (itl4) with a charge
+tolerance of 1e-16 (chgtol) started at all four corners but read 33.9 ns at
+tt against 24.7 ns and ran past the bench's 30 minutes at the cold corners.
+The settle deck keeps a 0.3 ps first step with xmu 0.49 and rshunt, which
+runs at tt, ss_hot and ff_cold and stops at ss_cold; that corner stays open.
