@@ -79,16 +79,16 @@ test outcome-4.4 {err read at the crossing of done fails rather than reading a l
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
 
 # PEAK TAP
-# thr_steps.vcd holds thr in the wrapper (1111111) and in dut, where it
+# thr_steps_vcd.txt holds thr in the wrapper (1111111) and in dut, where it
 # starts unknown and then takes 8, 43 and 1.
 set cases [file join $here cases]
 
 test peak-5.1 {highest value of a bus in its own scope} -body {
-    bench::vcd_bus_max [file join $cases thr_steps.vcd] dut thr
+    bench::vcd_bus_max [file join $cases thr_steps_vcd.txt] dut thr
 } -result 43
 
 test peak-5.2 {a bus missing from the scope fails} -body {
-    bench::vcd_bus_max [file join $cases thr_steps.vcd] dut code_rx
+    bench::vcd_bus_max [file join $cases thr_steps_vcd.txt] dut code_rx
 } -returnCodes error -match glob -result {*no code_rx in scope dut*}
 
 test peak-5.3 {a file that is not a VCD fails} -body {
