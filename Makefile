@@ -10,7 +10,7 @@ MERGED := build/layout/rx_cell_merged.spice build/layout/tx_cell_merged.spice
 VENV := build/venv
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists rtl layouts pictures test logic-test main detcmp signoff cal-tone cal-mismatch crossings clean
+.PHONY: all setup netlists rtl layouts pictures test logic-test main detcmp signoff cal-tone cal-mismatch cal-tx-fall crossings clean
 
 all: netlists rtl layouts
 
@@ -83,9 +83,15 @@ cal-tone: all
 cal-mismatch: all
 	signoff sim signoff/zaptrel.toml calibrate --corner ss_hot,ff_cold --samples 4 --out build/signoff/cal-mismatch
 
+# A calibration that reset asks for while tx_en is high, which begins its
+# search once tx_en has fallen at 120 ns
+cal-tx-fall: all
+	signoff sim signoff/zaptrel.toml calibrate --corner tt --samples 0 --at txfall=120 --out build/signoff/cal-tx-fall
+
 # The switch's shortest benches at the crossings of crossing/crossing.toml
 crossings: all
 	signoff sim crossing/crossing.toml settle p1db --corner ss_cold_fast_passives,ff_hot_low_supply,ss_cold_split_supply --out build/signoff/crossings
+	signoff sim crossing/crossing.toml rail_missing --corner tt_vdd_missing,tt_vddh_missing --out build/signoff/crossings-rails
 
 clean:
 	rm -rf build

@@ -24,6 +24,17 @@ if {[info exists env(SIGNOFF_TONE)]} {
     set tone_dbm [meas::Real $env(SIGNOFF_TONE) "tone level"]
 }
 
+# `--at txfall=NS` holds tx_en high from the start until NS, and the run
+# lasts that much longer than the 60 ns reset.
+set tx_fall {}
+if {[info exists env(SIGNOFF_TXFALL)]} {
+    set tx_fall [expr {[meas::Real $env(SIGNOFF_TXFALL) "tx_en fall time"] * 1e-9}]
+    if {$tx_fall <= 60e-9} {
+        meas::Fail "tx_en must fall after the reset at 60 ns, got $env(SIGNOFF_TXFALL) ns"
+    }
+    set tran_stop [expr {$tran_stop + $tx_fall - 60e-9}]
+}
+
 set dir [bench::run_dir]
 set vdd [bench::env_value SIGNOFF_VDD]
 set vddh [bench::env_value SIGNOFF_VDDH]
@@ -64,12 +75,14 @@ if {[catch {exec iverilog -g2012 -Wall -s zaptrel_cal_cosim -o $logic_vvp {*}$lo
 }
 set vcd [file join $dir calibration.vcd]
 bench::write_deck cal.sp "calibration transient" \
-    [bench::calibration_fixture $logic_vvp $vcd $tone_dbm $tone_freq $vthr_volts $vthr_ohms] \
+    [bench::calibration_fixture $logic_vvp $vcd $tone_dbm $tone_freq $vthr_volts $vthr_ohms $tx_fall] \
     [string map [list TSTOP $tran_stop] {
 .control
 set num_threads=1
 * XSPICE bridges would cut trtol to 1 and halve the step
 set xtrtol=7
+* six digits of time repeat where the step shrinks at an edge late in the run
+set numdgt=12
 save v(rx) v(busy) v(done) v(err) v(dcode_rx0) v(dcode_rx1) v(dcode_rx2)
 + vdd_ip#branch vddh_ip#branch vthrs#branch
 tran 3p TSTOP 0 3p

@@ -120,7 +120,7 @@ proc ::bench::sp_fixture {out code param {tx_en 0}} {
 # the antenna and zaptrel_cal in Icarus behind adc and dac bridges. Logic
 # levels reach the switch through 1 kohm, the output resistance of a small
 # logic cell, with 50 ps edges.
-proc ::bench::calibration_fixture {vvp vcd tone_dbm tone_freq vthr rthr} {
+proc ::bench::calibration_fixture {vvp vcd tone_dbm tone_freq vthr rthr {tx_fall {}}} {
     set open_peak [expr {2.0 * sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $tone_dbm / 10.0))}]
     set vdd [env_value SIGNOFF_VDD]
     set half [expr {$vdd / 2.0}]
@@ -141,7 +141,12 @@ proc ::bench::calibration_fixture {vvp vcd tone_dbm tone_freq vthr rthr} {
     # few hundred ns; reset is released once the largest part has passed.
     lappend lines "vrst rst_n_a 0 pwl(0 0 60n 0 60.05n {vdd})"
     lappend lines "vstart start_a 0 0"
-    lappend lines "vtxs txs 0 0"
+    if {$tx_fall eq ""} {
+        lappend lines "vtxs txs 0 0"
+    } else {
+        # transmit state through reset, so the calibration waits in its hold-off
+        lappend lines "vtxs txs 0 pwl(0 {vdd} $tx_fall {vdd} [expr {$tx_fall + 50e-12}] 0)"
+    }
     lappend lines "rtxen txs tx_en 1k"
 
     lappend lines "* RF PORTS AND REFERENCE"

@@ -59,11 +59,14 @@ xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2
 
 * a 1 ps step: at 2 ps the steps from 28 dBm up stop ngspice at ss_hot
 * xmu 0.49 and rshunt: pure trapezoidal integration stops the extracted switch in its
-* first picoseconds at ff_cold (timestep too small); see transient-step.md
-.option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12
+* first picoseconds at ff_cold (timestep too small), and so does the default chgtol
+* at the ss -40 C crossings; see transient-step.md
+.option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12 chgtol=1e-15
 
 .control
 set num_threads=1
+* six digits of time repeat at sub-ps steps late in the record
+set numdgt=12
 save v(amp) v(ant) v(xdut.t1) v(xdut.xt1.g1) v(xdut.xt1.mid) v(xdut.xt1.g2) v(xdut.acgt1)
 + v(xdut.t2) v(xdut.xt2.g1) v(xdut.xt2.mid) v(xdut.xt2.g2) v(xdut.acgt2)
 + v(xdut.xt1.x0) v(xdut.xt1.x1) v(xdut.xt1.x2) v(xdut.xt2.x0) v(xdut.xt2.x1) v(xdut.xt2.x2)

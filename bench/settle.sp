@@ -51,14 +51,18 @@ xdut ant rx tx tx_en code_rx0 code_rx1 code_rx2 code_tx0 code_tx1 code_tx2
 + thr0 thr1 thr2 thr3 thr4 thr5 thr6 det_rst cal_en clk vthr det vdd_ip vddh_ip 0 zaptrel
 
 * xmu 0.49 and rshunt: pure trapezoidal integration stops the extracted switch in its
-* first picoseconds at ff_cold (timestep too small); see transient-step.md
-.option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12
+* first picoseconds at ff_cold (timestep too small). The default chgtol of 1e-14
+* still stops it at ss_cold, and reads the transmit envelope settled 9 ns early;
+* see transient-step.md
+.option method=trap reltol=1e-3 xmu=0.49 rshunt=1e12 chgtol=1e-15
 
 * The 0.3 ps print step only sets the first steps, which at 3 ps stop the
 * extracted switch at ff_cold; the 3 ps limit sets the rest.
 
 .control
 set num_threads=1
+* six digits of time repeat at sub-ps steps late in the record
+set numdgt=12
 save v(txs) v(rx) v(tx)
 tran 0.3p 160n 0 3p
 wrdata settle.dat v(txs) v(rx) v(tx)

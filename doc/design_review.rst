@@ -208,9 +208,12 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - The plan's clocking (request latch, root and register clock gates,
        125 MHz sequencer), a search that changes the code 8 or 9 times per
        calibration, cal_en on the detector, the string and the comparator,
-       a string of 4.4 uA, and vdd, vddh and vthr counted together. Still
-       over the row after three recorded attempts, because the standard-cell
-       logic alone is estimated at over 100 uA (doc/notes/cal-current.md).
+       a string of at most 4.9 uA, and vdd, vddh and vthr counted together.
+       The logic was reworked a fourth time (latched divider, an OR root gate,
+       split clock gates and counts), from 137.8 to 108.7 uA in the Icarus
+       test's typical calibration. Still over the row after four recorded
+       attempts, because the standard-cell sequencer alone is near 85 uA
+       (doc/notes/cal-current.md).
      - calibrate.cal_current_ua with its parts (cal_vdd_ua, cal_vddh_ua,
        cal_vthr_ua, cal_logic_ua) at tt; open in signoff/pending
    * - C3
@@ -236,8 +239,11 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - calibration time and CPU time
      - det is sampled on the falling edge 2 ns after the decision, where
        thr and the code change, leaving the string 6 ns to settle. The
-       string settles a one-tap change to 0.71 of a step in that time, over
-       the repeatability budget (listed).
+       segmented DAC settles a change of thr[2:0] to 0.05 to 0.43 of a step
+       in that time, and a change of thr[6:3] only to 0.8 to 2 steps, so
+       codes after the first climb in single steps
+       (doc/notes/search-decision-noise.md). Over the repeatability budget
+       (listed).
      - Icarus test (dwells of each calibration); calibrate.cal_time_ns
    * - C6
      - A search with many registers clocked every dwell cannot meet the
@@ -245,9 +251,9 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - blocks cal_current
      - Only registers that change are clocked, behind clock gates, and the
        search visits each code once, climbing the threshold in steps of
-       eight and then one. The estimate is 137.8 uA for the Icarus test's
-       typical calibration, over the 65 uA share; the divide-by-two and the
-       root gate as transistor cells are the next lever.
+       eight and then one. The estimate is 108.7 uA for the Icarus test's
+       typical calibration, over the 65 uA share. A transistor divider and
+       root gate would remove at most 24.6 uA of it.
      - calibrate.cal_logic_ua at tt; open in signoff/pending
    * - C7
      - An on transmit bank gate sat at vddh, 3.63 V at ff_cold, so the
@@ -261,8 +267,11 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - A 6-bit string could not hold the detected peak over the corners and
        a tone 3 dB above nominal, which failed with err.
      - blocks cal_code
-     - A 7-bit geometric string of 0.145 dB steps over 18.4 dB, searched in
-       steps of eight taps and then one.
+     - A 7-bit segmented DAC: 16 geometric coarse taps selected by thr[6:3]
+       and a top resistance set by thr[2:0] that scales every tap. Steps of
+       0.119 to 0.147 dB over 16.7 dB at every corner, with 122 devices in
+       the detector instead of 452, which halved the calibration
+       transient's CPU time (doc/notes/detector-dac-settling.md).
      - calibrate.peak_tap at every corner; make cal-tone at -13 and -7 dBm
        (not run yet, listed)
    * - C9

@@ -473,6 +473,18 @@ module @NOR_MODULE@ (input clock, input block, output gated_clock);
   assign gated_clock = !(clock || block);
 endmodule
 
+module zaptrel_clock_and (input clock, input enable, output gated_clock);
+  assign gated_clock = clock & enable;
+endmodule
+
+module zaptrel_root_gate (input clock, input enable, output gated_clock);
+  assign gated_clock = clock & enable;
+endmodule
+
+module zaptrel_clock_divider (input clock, input reset_n, output divided);
+  assign divided = 1'b0;
+endmodule
+
 module rtl_probe;
   @DESIGN@ dut ();
   initial begin
@@ -511,7 +523,7 @@ if {[llength $differences]} {
 }
 
 # MAPPING
-# The behavioural clock gates of the RTL are replaced by the kit's cells, so
+# The behavioural clock cells of the RTL are replaced by the kit's cells, so
 # that abc neither rebuilds nor copies them.
 set liberty [file normalize [dict get $options -liberty]]
 set mapped [file join $workdir mapped.v]
@@ -525,6 +537,23 @@ endmodule
 
 module @NOR_MODULE@ (input clock, input block, output gated_clock);
   @NOR@ cell (.A(clock), .B(block), .Y(gated_clock));
+endmodule
+
+module zaptrel_clock_and (input clock, input enable, output gated_clock);
+  sg13g2_and2_1 cell (.A(clock), .B(enable), .X(gated_clock));
+endmodule
+
+module zaptrel_root_gate (input clock, input enable, output gated_clock);
+  wire disabled;
+  sg13g2_inv_1 enable_cell (.A(enable), .Y(disabled));
+  sg13g2_or2_1 gate_cell (.A(clock), .B(disabled), .X(gated_clock));
+endmodule
+
+module zaptrel_clock_divider (input clock, input reset_n, output divided);
+  wire following, settle;
+  sg13g2_dllrq_1 low_cell (.D(divided), .GATE_N(clock), .RESET_B(reset_n), .Q(following));
+  sg13g2_dlhrq_1 high_cell (.D(following), .GATE(clock), .RESET_B(reset_n), .Q(settle));
+  sg13g2_inv_1 flip_cell (.A(settle), .Y(divided));
 endmodule
 }]
 close $channel

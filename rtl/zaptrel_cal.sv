@@ -36,37 +36,50 @@ module zaptrel_cal (
 
   // REGISTERS
   logic       start_seen;      // request from start, cleared once busy
-  logic       reset_seen;      // request from reset
+  logic       reset_seen;      // request from reset, cleared with busy
   logic       decide;          // divide-by-two, high in the decide clock
   logic       tx_sample;
   phase_t     phase;
   logic       above;           // thr one tap above the peak
   logic       entered_above;   // level at which the code was entered
-  logic [2:0] window_low;      // also counts the hold-off dwells
+  logic [2:0] window_low;
   logic [2:0] window_high;
+  logic [3:0] hold_count;      // dwells of hold-off, one ahead of the sequencer
 
   // CLOCKS
   logic root_clock;
   logic sequence_clock;
   logic control_clock;
   logic threshold_clock;
+  logic state_clock;
   logic code_clock;
   logic window_clock;
+  logic hold_clock;
   logic root_enable;
   logic control_enable;
   logic threshold_enable;
+  logic state_enable;
   logic code_enable;
   logic window_enable;
 
   // The request enables the root gate without a synchronizer.  Reset also
-  // shuts the gate, so after its release only the divide-by-two sees an edge
-  // before the sequencer's first edge, 1.5 clocks later.
+  // shuts the gate.  root_clock rests high, and the divide-by-two is held
+  // with decide high while the gate is shut, so the sequencer's first edge
+  // comes on the second falling clk edge after the request and only the
+  // divide-by-two sees an edge before it.  The rise of root_clock as the
+  // gate shuts reaches the divide-by-two while it is held.
   assign root_enable = rst_n & (busy | start_seen | reset_seen);
 
-  zaptrel_clock_gate root_gate (
+  zaptrel_root_gate root_gate (
       .clock      (clk),
       .enable     (root_enable),
       .gated_clock(root_clock)
+  );
+
+  zaptrel_clock_divider divider (
+      .clock  (root_clock),
+      .reset_n(root_enable),
+      .divided(decide)
   );
 
   // Sequencer edges fall on the clk falling edge inside each settle clock,
@@ -79,22 +92,33 @@ module zaptrel_cal (
       .gated_clock(sequence_clock)
   );
 
-  zaptrel_clock_gate control_gate (
-      .clock      (sequence_clock),
-      .enable     (control_enable),
-      .gated_clock(control_clock)
-  );
-
   zaptrel_clock_gate threshold_gate (
       .clock      (sequence_clock),
       .enable     (threshold_enable),
       .gated_clock(threshold_clock)
   );
 
+  zaptrel_clock_gate state_gate (
+      .clock      (sequence_clock),
+      .enable     (state_enable),
+      .gated_clock(state_clock)
+  );
+
   zaptrel_clock_gate code_gate (
       .clock      (sequence_clock),
       .enable     (code_enable),
       .gated_clock(code_clock)
+  );
+
+  // Every tick that clocks the control registers also clocks the code, so
+  // their gate sits behind the code gate and sees a clock only on those.
+  // control_clock therefore lags the other gated clocks by one gate, which
+  // the flow must keep inside the hold margin of the paths into busy, err
+  // and code_tx.
+  zaptrel_clock_gate control_gate (
+      .clock      (code_clock),
+      .enable     (control_enable),
+      .gated_clock(control_clock)
   );
 
   zaptrel_clock_gate window_gate (
@@ -119,8 +143,10 @@ module zaptrel_cal (
   // TICK DECODE
   // Every code is visited once.  In the search a new code is tested at the
   // peak tap, which marks it, and one tap above, which starts a climb, in
-  // whichever order leaves thr where the last code left it.  A climb goes in
-  // steps of 8 and then 1, and empties the window.
+  // whichever order leaves thr where the last code left it.  A climb empties
+  // the window.  The first code climbs in steps of 8 and then 1, the later
+  // ones in single steps only, because after a change of thr[6:3] vtap is
+  // still a step or more behind at the next decision.
   logic       begin_run;
   logic       holding;
   logic       searching;
@@ -130,6 +156,8 @@ module zaptrel_cal (
   logic       abort;
   logic       raise;
   logic       coarse_raise;
+  logic       coarse_fall;
+  logic       fine_fall;
   logic       top_reached;
   logic       mark;
   logic       step_up;
@@ -155,10 +183,12 @@ module zaptrel_cal (
   assign decided   = searching && !tx_sample;
   assign climbing  = phase == START || phase == COARSE || phase == FINE || (phase == SEARCH && above);
 
-  assign hold_over    = holding && !tx_sample && window_low == HOLD_LAST;
+  assign hold_over    = holding && hold_count > HOLD_LAST;
   assign abort        = searching && tx_sample;
   assign raise        = decided && climbing && det && thr != TOP_TAP;
-  assign coarse_raise = raise && phase != FINE && thr <= TOP_TAP - COARSE_STEP;
+  assign coarse_raise = raise && (phase == START || phase == COARSE) && thr <= TOP_TAP - COARSE_STEP;
+  assign coarse_fall  = decided && !det && phase == COARSE;
+  assign fine_fall    = decided && !det && phase == FINE;
   assign top_reached  = decided && climbing && det && thr == TOP_TAP;
   assign mark         = decided && det && (phase == CHECK || (phase == SEARCH && !above));
   assign step_up      = mark && phase == SEARCH && !entered_above;
@@ -183,42 +213,51 @@ module zaptrel_cal (
   assign failed = abort || top_reached || no_peak || (search_over && window_empty);
   assign finish = failed || search_over;
 
+  // NEXT THRESHOLD AND PHASE
+  // Each is used only on a tick that clocks it, so a tick that leaves thr
+  // alone may compute any value.  det alone picks the direction of a step.
+  logic       coarse_step;
+  logic       coarse_back;
+  logic       fine_up;
+  logic       fine_down;
+  logic       carry;
+  logic       borrow;
+  logic       coarse_up;
+  logic       coarse_down;
+  logic [2:0] fine_next;
+  logic [3:0] coarse_next;
+
+  assign coarse_step = (phase == START || phase == COARSE) && thr[6:3] != 4'hf;
+  assign coarse_back = phase == COARSE;
+  assign fine_up     = det ? !coarse_step : coarse_back;
+  assign fine_down   = !det && !coarse_back;
+  assign carry       = fine_up && thr[2:0] == 3'd7;
+  assign borrow      = fine_down && thr[2:0] == 3'd0;
+  assign coarse_up   = det && (coarse_step || carry);
+  assign coarse_down = !det && ((coarse_back && !carry) || borrow);
+  assign fine_next   = thr[2:0] + {fine_down, fine_down, fine_up || fine_down};
+  assign coarse_next = thr[6:3] + {coarse_down, coarse_down, coarse_down, coarse_up || coarse_down};
+  assign thr_next    = begin_run ? 7'd0 : {coarse_next, fine_next};
+
   always_comb begin
-    thr_next   = thr;
     phase_next = phase;
-    if (begin_run) begin
-      thr_next   = 7'd0;
-      phase_next = HOLD;
-    end else if (hold_over) begin
-      phase_next = START;
-    end else if (coarse_raise) begin
-      thr_next   = thr + COARSE_STEP;
-      phase_next = COARSE;
-    end else if (raise) begin
-      thr_next   = thr + 7'd1;
-      phase_next = FINE;
-    end else if (decided && !det && phase == COARSE) begin
-      thr_next   = thr - COARSE_STEP + 7'd1;
-      phase_next = FINE;
-    end else if (decided && !det && phase == FINE) begin
-      thr_next   = thr - 7'd1;
-      phase_next = CHECK;
-    end else if (step_down) begin
-      thr_next   = thr - 7'd1;
-    end else if (step_up) begin
-      thr_next   = thr + 7'd1;
-    end else if (decided && phase == CHECK) begin
-      phase_next = SEARCH;
-    end
+    if (begin_run)                  phase_next = HOLD;
+    else if (hold_over)             phase_next = START;
+    else if (coarse_raise)          phase_next = COARSE;
+    else if (raise || coarse_fall)  phase_next = FINE;
+    else if (fine_fall)             phase_next = CHECK;
+    else if (decided && phase == CHECK) phase_next = SEARCH;
   end
 
   // GATE ENABLES
+  // Each group is clocked only on a tick that changes it.
   assign control_enable   = begin_run || finish;
-  assign threshold_enable = begin_run || hold_over || raise || step_up || step_down ||
-                            (decided && phase == CHECK) ||
-                            (decided && !det && (phase == COARSE || phase == FINE));
+  assign threshold_enable = begin_run || raise || coarse_fall || fine_fall || step_up || step_down;
+  assign state_enable     = begin_run || hold_over || (coarse_raise && phase != COARSE) ||
+                            (raise && !coarse_raise && phase != FINE) || coarse_fall || fine_fall ||
+                            step_up || step_down || (decided && phase == CHECK);
   assign code_enable      = begin_run || next_code || finish;
-  assign window_enable    = begin_run || (holding && !hold_over) || mark || (raise && window_open);
+  assign window_enable    = begin_run || mark || (raise && window_open);
 
   // REQUEST
   // The clear holds start_seen low while busy, so start is ignored then.
@@ -230,17 +269,38 @@ module zaptrel_cal (
     else                start_seen <= 1'b1;
   end
 
-  // DIVIDE-BY-TWO
-  always_ff @(posedge root_clock or negedge rst_n) begin
-    if (!rst_n) decide <= 1'b0;
-    else        decide <= !decide;
-  end
-
   // The comparator is left idle through the hold-off.  det_rst cannot
-  // glitch, because the phase and busy change only on sequencer edges, while
-  // decide is low.
+  // glitch in a calibration, because the phase and busy change only on
+  // sequencer edges, while decide is low.  As busy falls the shut root gate
+  // holds decide high, so the flow must keep searching falling ahead of it.
   assign det_rst = !(decide && searching);
   assign cal_en  = busy;
+
+  // HOLD-OFF
+  // A ripple counter stepped on decide rising, in the decide clock, while
+  // holding and tx_sample change only on sequencer edges in the settle
+  // clock.  It counts the dwell that the next sequencer edge ends, so it
+  // passes HOLD_LAST on the edge that ends the hold-off.
+  logic hold_run;
+  assign hold_run = holding && !tx_sample;
+
+  zaptrel_clock_and hold_gate (
+      .clock      (decide),
+      .enable     (holding),
+      .gated_clock(hold_clock)
+  );
+
+  always_ff @(posedge hold_clock or negedge hold_run) begin
+    if (!hold_run) hold_count[0] <= 1'b0;
+    else           hold_count[0] <= !hold_count[0];
+  end
+
+  for (genvar stage = 1; stage < 4; stage++) begin : hold_stage
+    always_ff @(negedge hold_count[stage - 1] or negedge hold_run) begin
+      if (!hold_run) hold_count[stage] <= 1'b0;
+      else           hold_count[stage] <= !hold_count[stage];
+    end
+  end
 
   // SEQUENCER
   // tx_en enters through one register, so that every gate acts on the same
@@ -258,25 +318,28 @@ module zaptrel_cal (
       err        <= 1'b0;
       code_tx    <= DEFAULT_CODE;
     end else if (begin_run) begin
-      reset_seen <= 1'b0;
-      busy       <= 1'b1;
-      done       <= 1'b0;
-      err        <= 1'b0;
+      busy <= 1'b1;
+      done <= 1'b0;
+      err  <= 1'b0;
     end else begin
-      busy <= 1'b0;
-      done <= 1'b1;
-      err  <= failed;
+      reset_seen <= 1'b0;
+      busy       <= 1'b0;
+      done       <= 1'b1;
+      err        <= failed;
       if (!failed) code_tx <= centre;
     end
   end
 
   always_ff @(posedge threshold_clock or negedge rst_n) begin
+    if (!rst_n) thr <= 7'd0;
+    else        thr <= thr_next;
+  end
+
+  always_ff @(posedge state_clock or negedge rst_n) begin
     if (!rst_n) begin
-      thr   <= 7'd0;
       phase <= HOLD;
       above <= 1'b0;
     end else begin
-      thr   <= thr_next;
       phase <= phase_next;
       above <= step_up || (above && !step_down && !raise && !begin_run);
     end
@@ -295,18 +358,13 @@ module zaptrel_cal (
     else        entered_above <= next_code && phase == SEARCH && above;
   end
 
-  // The hold-off count ends at 7 in window_low with window_high at 0, which
-  // is the empty window the search starts from.  A raise empties it again.
+  // The search starts from the empty window, low end 7 and high end 0, and
+  // a raise empties it again.
   always_ff @(posedge window_clock or negedge rst_n) begin
     if (!rst_n) begin
-      window_low  <= 3'd0;
+      window_low  <= 3'd7;
       window_high <= 3'd0;
-    end else if (begin_run) begin
-      window_low  <= 3'd0;
-      window_high <= 3'd0;
-    end else if (holding) begin
-      window_low <= tx_sample ? 3'd0 : window_low + 3'd1;
-    end else if (raise) begin
+    end else if (begin_run || raise) begin
       window_low  <= 3'd7;
       window_high <= 3'd0;
     end else begin

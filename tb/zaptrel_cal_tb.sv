@@ -173,8 +173,9 @@ module zaptrel_cal_tb;
   end
 
   // IDLE CLOCKS
-  // Rising edges of every gated clock that reach a register, counted from
-  // the end of a calibration to the next request.
+  // Rising edges of the root clock and of every gated clock behind it,
+  // counted from just after the end of a calibration to the next request.
+  // The root clock rises once as its gate shuts with done.
   logic idle = 1'b0;
   int   idle_edges = 0;
 
@@ -182,10 +183,15 @@ module zaptrel_cal_tb;
   always @(posedge dut.sequence_clock)  if (idle) idle_edges++;
   always @(posedge dut.control_clock)   if (idle) idle_edges++;
   always @(posedge dut.threshold_clock) if (idle) idle_edges++;
+  always @(posedge dut.state_clock)     if (idle) idle_edges++;
   always @(posedge dut.code_clock)      if (idle) idle_edges++;
   always @(posedge dut.window_clock)    if (idle) idle_edges++;
+  always @(posedge dut.hold_clock)      if (idle) idle_edges++;
 
-  always @(posedge done) idle = 1'b1;
+  always @(posedge done) begin
+    #(PERIOD / 4.0);
+    idle = 1'b1;
+  end
 
   // REFERENCE
   // The search, replayed on the path model's own decision function: the
@@ -255,8 +261,9 @@ module zaptrel_cal_tb;
       end
       above = 1'b0;
 
-      // Climb from the exceeded tap, by 8 and then by 1
-      coarse = 1'b1;
+      // Climb from the exceeded tap: the first code by 8 and then by 1, the
+      // later ones by 1
+      coarse = !found;
       outcome = 1'b1;
       while (outcome) begin
         if (tap == TOP_TAP) return;
@@ -480,14 +487,15 @@ module zaptrel_cal_tb;
     curve(7, 100.5);
     calibrate_near_best("best code 7");
 
-    // Code 1 comes late and climbs from the peak of the codes before it,
-    // first in a coarse step.
+    // Code 1 comes late and climbs from the peak of the codes before it in
+    // single steps, to tap 64 and no coarse step to 67.
     levels(60.5, 63.5, 58.8, 58.2, 55.0, 56.0, 57.0, 57.5);
     calibrate("best code passed over");
     visits = 0;
     for (int index = 0; index < expect_code.size(); index++)
-      if (expect_code[index] == 1 && expect_thr[index] == 67) visits++;
-    check("best code passed over: coarse step at code 1", visits == 1);
+      if (expect_code[index] == 1 && (expect_thr[index] == 64 || expect_thr[index] == 67))
+        visits += expect_thr[index];
+    check("best code passed over: single steps at code 1", visits == 64);
 
     // Code 4, the first one, exceeds every tap: coarse steps to tap 120,
     // single steps to 127 and the decision there.  The failures keep code 1

@@ -86,7 +86,7 @@ test first_calibration {the estimate over the first calibration is positive and 
     list $status [expr {$total >= 20.0 && $total <= 2000.0}] \
         [expr {$clock >= 5.0 && $clock < $total}] \
         [regexp {estimate from a Yosys mapping without placement or routing} $output] \
-        [regexp {activity window: 20\.000 ns to 300\.000 ns \(280\.0 ns\)} $output] \
+        [regexp {activity window: 16\.000 ns to 296\.000 ns \(280\.0 ns\)} $output] \
         [regexp {whose 18 outputs match the run} $output]
 } -result {0 1 1 1 1 1}
 
@@ -118,7 +118,7 @@ test idle_window {between calibrations the estimate is the closed root gate alon
 # A netlist that differs from the run must not give a figure.
 test other_logic {a mapped netlist whose outputs differ from the run fails} -body {
     set text [read_file [file join $root rtl zaptrel_cal.sv]]
-    set changed [string map {"thr - COARSE_STEP + 7'd1" "thr - COARSE_STEP + 7'd2"} $text]
+    set changed [string map {"coarse_back = phase == COARSE;" "coarse_back = phase == FINE;"} $text]
     write_file [file join $scratch other.sv] $changed
     lassign [estimate other -vcd $tb_vcd -rtl [file join $scratch other.sv]] status output
     list [expr {$text ne $changed}] [expr {$status != 0}] \

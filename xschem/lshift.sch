@@ -11,9 +11,10 @@ T {CROSS-COUPLED LATCH} 0 -300 0 0 0.3 0.3 {}
 T {pull-downs 8 um hv against 0.5 um by 1 um hv pull-ups:
 flips with vdd at 1.08 V against vddh at 3.63 V} 0 -270 0 0 0.2 0.2 {}
 T {VDD-ABSENT CLAMP} 0 180 0 0 0.3 0.3 {}
-T {three 0.3 um by 10 um hv PMOS in series: about 0.5 uA from vddh
-while vdd holds pd low. With vdd absent, pd rises in about 20 ns
-and M10 pulls b low, so out settles low and outb high} 0 210 0 0 0.2 0.2 {}
+T {three 0.3 um by 40 um hv PMOS in series: about 0.25 uA from vddh
+while vdd holds pd low, because four shifters share the 5 uA idle budget.
+With vdd absent, pd rises in under 100 ns and M10 pulls b low, so out
+settles low and outb high} 0 210 0 0 0.2 0.2 {}
 T {OUTPUT BUFFERS} 420 -300 0 0 0.3 0.3 {}
 T {32 um / 16 um hv: the arm state line carries two stacks' gates
 and the acg bias (about 4 pF and 6 pF behind 1 kohm); at 8 um / 4 um
@@ -58,17 +59,17 @@ C {lab_pin.sym} 260 -110 0 1 {name=p28 lab=b}
 C {lab_pin.sym} 220 -80 0 0 {name=p29 lab=inb}
 C {lab_pin.sym} 260 -50 0 1 {name=p30 lab=vss}
 C {lab_pin.sym} 260 -80 0 1 {name=p31 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 300 0 0 {name=M7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 300 0 0 {name=M7 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 270 0 1 {name=p32 lab=vddh}
 C {lab_pin.sym} 20 300 0 0 {name=p33 lab=vss}
 C {lab_pin.sym} 60 330 0 1 {name=p34 lab=pu1}
 C {lab_pin.sym} 60 300 0 1 {name=p35 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 400 0 0 {name=M8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 400 0 0 {name=M8 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 370 0 1 {name=p36 lab=pu1}
 C {lab_pin.sym} 20 400 0 0 {name=p37 lab=vss}
 C {lab_pin.sym} 60 430 0 1 {name=p38 lab=pu2}
 C {lab_pin.sym} 60 400 0 1 {name=p39 lab=vddh}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 500 0 0 {name=M9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 500 0 0 {name=M9 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 470 0 1 {name=p40 lab=pu2}
 C {lab_pin.sym} 20 500 0 0 {name=p41 lab=vss}
 C {lab_pin.sym} 60 530 0 1 {name=p42 lab=pd}

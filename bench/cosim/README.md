@@ -46,7 +46,7 @@ Notes for the bench:
 - `delay=200p` stands for the clock-to-output delay of the mapped register (`sg13g2_dfrbpq_1`, 0.16 ns to 0.25 ns at light load). The model default is 1 ns, a quarter of the clock period.
 - The bridges default to 1 ns delays, so their delays are always given.
 - The logic inputs are 0 when the run starts. The registers reset on an edge of `rst_n`, so the wrapper holds the logic's `rst_n` unknown for the first picosecond, and its fall to 0 then resets the logic as a power-up would.
-- No register is clocked until `rst_n` rises. The calibration that follows reset raises `busy` and `cal_en` 1.5 to 2.5 clocks later, on a falling `clk` edge.
+- No register is clocked until `rst_n` rises. The calibration that follows reset raises `busy` and `cal_en` 0.5 to 1.5 clocks later, on the second falling `clk` edge of the open root gate.
 
 ## Waveform dump
 

@@ -24,6 +24,9 @@ added 50 to 60 fF: vtap measured 115 fF at 3 GHz against 58 fF on vdet.
 - C3 grew from 4.5 um to 7.9 um when the string went to 7 bits, to place the
   detected range on the string (see detector-bias-spread.md), and C4 grew
   with it.
+- The segmented DAC's 16-tap tree of 1 um switches carries less than the
+  128-tap tree did, so C4 is 7.55 um square. vtap measures 107 fF against
+  105.8 fF on vdet at 3 GHz (extrapolated from 107.1 fF at 7.6 um).
 
 ## Runs
 Schematic. The capacitances come from .ac decks run outside signoff while

@@ -18,3 +18,13 @@ tx_p1db row stays unmeasured rather than passing on the top step. Above the
 stress rating the compression point is of little use anyway: the first hv
 device reaches 3.63 V at about 20 dBm at ff_cold and 22 dBm at ss_hot, and
 the bench prints that input power as the transmit power rating.
+
+## Third attempt
+With the charge tolerance that starts the settle deck at ss_cold (chgtol
+1e-15), the ss_hot p1db deck of the clean-clone run went on through 30, 32
+and 34 dBm steps, and the gain still did not drop 1 dB (bench post script
+run by hand on that record, extracted core). The power rating from stress
+stayed at 22.1 dBm. At 34 dBm the stress readout is far past the rating, so
+a compression point above it says nothing about the part. The bench keeps
+its 28 dBm top step, and the tx_p1db row stays printed as a bound after
+three attempts (24, 28 and 34 dBm tops).

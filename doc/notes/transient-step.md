@@ -41,5 +41,26 @@ all four, but the transmit envelope it gave at tt and ff_cold still left the
 read. A limit of 50 Newton iterations per step (itl4) with a charge
 tolerance of 1e-16 (chgtol) started at all four corners but read 33.9 ns at
 tt against 24.7 ns and ran past the bench's 30 minutes at the cold corners.
-The settle deck keeps a 0.3 ps first step with xmu 0.49 and rshunt, which
-runs at tt, ss_hot and ff_cold and stops at ss_cold; that corner stays open.
+A 0.3 ps first step with xmu 0.49 and rshunt ran at tt, ss_hot and ff_cold
+and stopped at ss_cold at 1.9 ps, on node tx.
+
+A tighter charge tolerance alone (chgtol 1e-15 against the default 1e-14)
+started the ss_cold deck, while abstol 1e-10 or 1e-11, gmin 1e-15 and the KLU
+solver each left it stopping at the same point. With chgtol 1e-15 added to
+the 0.3 ps first step, xmu 0.49 and rshunt, the decks of the clean-clone
+run's four corners (extracted core, run by hand with four sharing the
+machine) all ran through.
+
+| corner | settle_ns | settle_rx_ns | ngspice time |
+|---|---|---|---|
+| tt | 33.9 | 14.7 | 822 s |
+| ss_hot | 43.4 | 18.8 | 858 s |
+| ss_cold | 37.8 | 23.6 | 1409 s |
+| ff_cold | 22.3 | 9.6 | 1533 s |
+
+The transmit envelope now settles 9 ns later than the default tolerance
+read at tt and ss_hot (24.7 and 34.6 ns), the same 33.9 ns at tt that the
+itl4 and chgtol 1e-16 run gave. We take the tighter tolerance as the closer
+reading, because the charge tolerance bounds the local error of the hv
+stack's gate charge, which sets the envelope's tail. The settle deck keeps
+chgtol 1e-15, and the bench may take 45 minutes.
