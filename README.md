@@ -45,53 +45,57 @@ rx_cell and tx_cell are drawn (layout/), and every bench simulates their extract
 
 ## Results
 
-Every figure below comes from the extracted core: rx_cell and tx_cell from their layouts, with the fingers of each RF device merged and the cells' wiring resistance in the assembly, and the other blocks as schematics. The figures come from `.ci/run` on a clean clone of commit f7ae771 with an empty HOME (2026-12-23); the circuits, benches and logic have not changed since. Schematic figures of this circuit at every corner were not run this session; the schematic column gives the figures that exist and names their run. The corners are tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 2.97 V, 85 C), ss_cold (1.08 V, 2.97 V, -40 C) and ff_cold (1.32 V, 3.63 V, -40 C).
+Every figure below comes from the extracted core: rx_cell and tx_cell from their layouts, with the fingers of each RF device merged and the cells' wiring resistance in the assembly, and the other blocks as schematics. The figures come from `.ci/run` on a clean clone of commit 248dd22 with an empty HOME (2026-12-23), which ended SIGNOFF OPEN for zaptrel and SIGNOFF PASS for rx_cell and tx_cell. The calibrate figures of that run repeat those of `signoff sim signoff/zaptrel.toml calibrate --corner tt,ss_hot,ss_cold,ff_cold --samples 0` and `--corner tt --samples 4` on the same design, whose folders were read for the tables below. The later commits change documents only. Schematic figures of this circuit at every corner were not run this session. The corners are tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 2.97 V, 85 C), ss_cold (1.08 V, 2.97 V, -40 C) and ff_cold (1.32 V, 3.63 V, -40 C).
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| Receive loss, 24 to 30 GHz, calibrated code | at most 5.0 dB | 3.40 dB (a) | 4.15 dB | not measured at ss_hot, ss_cold, ff_cold (b) | met at tt, open |
-| Receive loss, stretch | at most 4.0 dB | 3.40 dB (a) | 4.15 dB | (b) | missed at tt |
-| Isolation, antenna to receive port, transmit state | at least 20 dB | 37.0 dB (a) | 35.0 dB | (b) | met at tt, open |
-| Antenna return loss, both states (stretch) | at least 10 dB | 6.7 dB (a) | 6.8 dB | (b) | missed |
-| Transmit input P1dB at 27 GHz, ss_hot | at least 10 dBm | | | above 28 dBm (bound; no 1 dB drop inside the steps) | not measured, listed |
+| Receive loss, 24 to 30 GHz, calibrated code | at most 5.0 dB | 3.40 dB (a) | not measured (b); 4.15 dB in the two tt samples that calibrate | 4.25 dB (ff_cold) | met at three corners, open at tt |
+| Receive loss, stretch | at most 4.0 dB | 3.40 dB (a) | (b) | 4.25 dB (ff_cold) | missed |
+| Isolation, antenna to receive port, transmit state | at least 20 dB | 37.0 dB (a) | (b); 35.0 dB in the samples | 30.4 dB (ss_hot) | met at three corners, open at tt |
+| Antenna return loss, both states (stretch) | at least 10 dB | 6.7 dB (a) | (b) | 5.8 dB (ss_cold) | missed |
+| Transmit input P1dB at 27 GHz, ss_hot | at least 10 dBm | | | above 28 dBm (bound; no 1 dB drop inside the steps, nor up to 34 dBm in a longer run) | not measured, listed |
 | hv stress at 14 dBm, transmit (project row) | at most 3.63 V | | | 3.09 V (ff_cold) | met |
-| Control edge to envelope within 0.5 dB | at most 50 ns | 35.0 ns (c) | 24.7 ns | 34.6 ns (ss_hot); not measured at ss_cold (d) | met at three corners, open |
-| Calibrated code against the least-loss code | at most 1 | | 0 (both 0) | (b) | met at tt, open |
-| The same under four fixed mismatch seeds, tt | at most 1 | | 0 in every sample | | met |
-| Centre-frequency error at the reset code | reported | | -735 MHz | (b) | |
-| Centre-frequency error at the calibrated code | reported | | +1112 MHz | (b) | |
-| Current from both rails during calibration, tt | at most 120 uA | | 189 uA (49 uA analog, 140 uA logic estimate) | | missed, listed |
-| 27 GHz receive loss after its own calibration, whole circuit, tt | at most 5.0 dB | | 3.82 dB | | met |
-| The same at every corner | at most 5.0 dB | | 3.82 dB | (b) | met at tt, open |
+| Control edge to envelope within 0.5 dB | at most 50 ns | 35.0 ns (c) | 33.6 ns | 42.6 ns (ss_hot); 38.0 ns at ss_cold, 22.5 ns at ff_cold | met |
+| Calibrated code against the least-loss code | at most 1 | | (b) | 1 (ff_cold: code 1 for 0); 0 at ss_hot and ss_cold | met at three corners, open at tt |
+| The same under four fixed mismatch seeds, tt | at most 1 | | 0 in samples 2 and 4; samples 1 and 3 end with err (b) | | missed, listed |
+| Centre-frequency error at the reset code | reported | | (b) | -1624 MHz (ss_hot), +233 MHz (ff_cold) | |
+| Centre-frequency error at the calibrated code | reported | | (b) | +412 MHz (ss_hot), +1467 MHz (ff_cold) | |
+| Current from both rails during calibration, tt | at most 120 uA | | (b); 161 and 165 uA in the samples | 154 to 163 uA at the other corners | missed, listed |
+| 27 GHz receive loss after its own calibration, whole circuit, tt | at most 5.0 dB | | (b); 3.81 dB in the samples | | open |
+| The same at every corner | at most 5.0 dB | | (b) | 3.95 dB (ss_hot) | met at three corners, open at tt |
 | Model against transistors; logic bench, reset test and flow | | | | | not built, listed |
 
-(a) Receive-state .sp of the schematic with the RF cards before the cells were drawn, with the calibrate bench's fixture, at code 4 (isolation at code 3), 2026-12-23. (b) At ss_hot and ss_cold the calibration ends with err: a code that reached the peak tap fails its own re-check at the same tap, because vtap still lags the last threshold change by up to 0.7 of a step (detector_repeatability in signoff/pending). At ff_cold the bench stops reading its logic record, where two rows print the same time. (c) `signoff sim` of the settle bench at tt on the schematic with the RF cards, 2026-12-23. (d) ngspice stops the extracted switch 1.9 ps into the transient (timestep too small); see doc/notes/transient-step.md.
+(a) Receive-state .sp of the schematic with the RF cards before the cells were drawn, with the calibrate bench's fixture, at code 4 (isolation at code 3), 2026-12-23. (b) At tt, and in mismatch samples 1 and 3, the calibration ends with err on an empty window: the code that set the peak tap fails its own re-check at that tap, because the detector's decision noise is about 0.6 of a step rms (doc/notes/search-decision-noise.md). The 128-tap detector calibrated at tt and in every tt sample, and failed at the other three corners. (c) `signoff sim` of the settle bench at tt on the schematic with the RF cards, 2026-12-23.
 
-The calibration at tt, same run:
+The calibrations that ended without err:
 
-| Figure | Value |
-|---|---|
-| Least-loss code and calibrated code | 0 and 0 |
-| 27 GHz loss against code | 3.61, 3.64, 3.68, 3.76, 3.85, 3.99, 4.18, 4.40 dB for codes 0 to 7 |
-| Calibration contrast (calibrate.contrast_db) | 0.156 dB |
-| Peak tap | 82 of 127 |
-| Calibration time, busy to done | 296 ns |
-| Current during calibration, by part | vdd 37.7 uA, vddh 6.8 uA, vthr 4.4 uA, logic 140.2 uA (estimate from a Yosys mapping, 36.2 uA of it in the clock network) |
-| Current after done (idle window 14 to 34 ns after done) | 12.7 uA, with the logic's estimate; the switch's idle budget is 5 uA |
-| Transmit loss, 24 to 30 GHz | 7.6 dB at most (no row) |
+| Figure | ss_hot | ss_cold | ff_cold | tt sample 2 | tt sample 4 |
+|---|---|---|---|---|---|
+| Least-loss and calibrated code | 0, 0 | 0, 0 | 0, 1 | 0, 0 | 0, 0 |
+| Calibration contrast (contrast_db) | 0.342 dB | 0.269 dB | 0.071 dB | 0.159 dB | 0.157 dB |
+| Peak tap | 53 | 64 | 88 | 81 | 48 |
+| Calibration time, busy to done | 336 ns | 304 ns | 320 ns | 320 ns | 288 ns |
+| Current during calibration: vdd, vddh, vthr | 29.3, 3.7, 3.5 uA | 26.7, 3.6, 3.5 uA | 46.3, 4.0, 4.4 uA | 37.8, 3.8, 3.9 uA | 35.5, 4.0, 3.9 uA |
+| Logic estimate (Yosys mapping, this run's activity) | 117.2 uA | 121.8 uA | 108.3 uA | 115.5 uA | 121.3 uA |
+| Total | 153.8 uA | 155.6 uA | 162.9 uA | 160.9 uA | 164.7 uA |
+| Current after done (14 to 34 ns after done) | 8.8 uA | 7.9 uA | 21.8 uA | 5.4 uA | 5.8 uA |
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Transmit power rating: input power at which the first hv device reaches 3.63 V | 19.4 dBm at ff_cold, 22.1 dBm at ss_hot | p1db bench, same clean-clone run |
+| Transmit power rating: input power at which the first hv device reaches 3.63 V | 19.4 dBm at ff_cold, 22.1 dBm at ss_hot | p1db bench, clean-clone run of 248dd22 |
 | Peak hv voltages at 14 dBm, ff_cold | 3.07 V gate-source, 3.09 V gate-drain, 1.69 V drain-source, 4.88 V drain-body | p1db bench, same run |
+| CI wall time | 1891 s (31.5 minutes) on 8 cores, of which 1612 s in the switch's benches; not measured on 2 cores | `.ci/run` on the clean clone above |
 | Wiring resistance inside the drawn cells | rx_cell: RF 0.267, acg 0.197, ground 0.268 ohm; tx_cell: RF 0.219, mid 0.285, acg 0.166, ground 0.273 ohm | `make layouts` (layout scripts, squares and vias at typical sheet resistance) |
 | Cell areas | rx_cell 5326 um2, tx_cell 7626 um2 | `make layouts` |
-| Off-state Q of the cell at 27 GHz, code 4 | rx_cell 32.6 at tt, 24.4 at ss_hot; tx_cell 17.3 and 14.1 (Magic's own extraction, finger by finger) | signoff/rx_cell.toml and tx_cell.toml, same run |
-| CPU time and peak memory of one calibrate run, tt | about 28 minutes and 377 MB | `signoff sim` of calibrate at tt on the extracted core with the first cut's detector, 2026-12-23; with the present detector one run took about 45 minutes in the clean-clone run, with eight runs sharing the machine |
-| Detector and comparator at tt | DAC steps 0.144 to 0.146 dB over 18.4 dB; string 4.37 uA from vthr; detector 14.6 uA; comparator 8.7 uA; rx load 0.044 dB; no wrong decision at one third of a step after large steps; repeatability sum 3.17 mV against 0.68 mV | `signoff sim signoff/zaptrel.toml detcmp --corner tt`, 2026-12-23, schematic |
-| CI wall time | 61 minutes on 8 cores, with other runs sharing the machine; that run ended SIGNOFF FAIL because signoff/pending still lacked the rows that the run reported open, and .ci/run stopped at that line; the pending list was then completed from its report and .ci/run mended to print the list and the time after a failing run | `.ci/run` on the clean clone above |
+| Off-state Q of the cell at 27 GHz, code 4 | rx_cell 32.6 at tt, 24.4 at ss_hot; tx_cell 17.3 and 14.1 (Magic's own extraction, finger by finger) | signoff/rx_cell.toml and tx_cell.toml, clean-clone run of 248dd22 |
+| CPU time of a calibration transient | a 20 ns transient of the whole switch takes 32 s with the segmented DAC against 74 s with the 128-tap one; one calibrate run took about 25 minutes with nine sharing the machine | ngspice analysis time of a deck taken from a calibrate run folder; the `signoff sim` runs above |
+| Peak memory of one calibrate run, tt | 377 MB | `signoff sim` of calibrate at tt with the first cut's detector, 2026-12-23 (not measured again) |
+| Detector and comparator at tt | DAC steps 0.119 to 0.147 dB over 16.7 dB at every corner; string at most 4.87 uA from vthr; detector 14.6 uA; comparator 8.7 uA; no wrong decision in the repeat run; noise estimate 1.08 mV against a third of a step of 0.57 mV at the trip tap | `make detcmp`, 2026-12-23, schematic; the step table from an operating point of every code at the four corners |
+| Crossings (`make crossings`) | settle 28.6 ns (ss -40 C, fast passives), 41.4 ns (ff 85 C, low supplies), 40.0 ns (ss -40 C, vdd 1.08 V against vddh 3.63 V); p1db at ff 85 C: rating 22.0 dBm, no compression to 28 dBm; p1db at both ss -40 C crossings stopped in its first picoseconds (before the deck took chgtol 1e-15, not run again) | `make crossings`, 2026-12-23 |
+| Power-up with a rail at 0 V, antenna to tx isolation | 35.8 dB with vdd at 0 V; 9.1 dB with vddh at 0 V, against 20 dB (doc/notes/vddh-missing.md) | rail_missing bench of crossing/crossing.toml |
+| Not run | make cal-mismatch, make cal-tone, make cal-tx-fall | listed in signoff/pending |
 
 ## Sign-off
 
@@ -104,14 +108,15 @@ On a fresh machine with the tools of this workplace (ngspice, xschem, Magic, Net
 ```
 make main       # builds everything, then runs the calibrated switch at tt
 make test       # Icarus test of the logic, Tcl measurement tests, scikit-rf peer checks
-make detcmp     # detector and comparator repeatability at tt (about 19 minutes)
+make detcmp     # detector and comparator repeatability at tt (about 5 minutes)
 make cal-tone   # calibrate at tt with the tone at -13 and -7 dBm
 make cal-mismatch  # calibrate under four mismatch seeds at ss_hot and ff_cold
-make crossings  # settle and p1db at the crossings of crossing/crossing.toml
+make crossings  # settle, p1db and the rail-missing case at the crossings of crossing/crossing.toml
+make cal-tx-fall  # calibrate at tt with tx_en high through reset, falling at 120 ns
 make pictures   # the layout pictures in doc/
 ```
 
-`make main` prints every figure of the calibrate bench at tt and a line for each row it judges there, and it exits non-zero while any of those rows is missed or not measured (cal_current is, see below).
+`make main` prints every figure of the calibrate bench at tt and a line for each row it judges there, and it exits non-zero while any of those rows is missed or not measured (at present every one is, because the calibration at tt ends with err).
 
 `.ci/run` installs the system packages, runs `make test`, then `signoff run` whole on signoff/rx_cell.toml, signoff/tx_cell.toml and signoff/zaptrel.toml, and prints signoff/pending.
 
