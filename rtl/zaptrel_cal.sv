@@ -30,8 +30,7 @@ module zaptrel_cal (
     START  = 3'b001,   // no tap exceeded yet, thr at 0
     COARSE = 3'b011,
     FINE   = 3'b010,
-    CHECK  = 3'b110,   // climbing code back at its own peak
-    SEARCH = 3'b100    // codes at the peak tap or one above it
+    SEARCH = 3'b110    // codes at the peak tap or one above it
   } phase_t;
 
   // REGISTERS
@@ -146,7 +145,10 @@ module zaptrel_cal (
   // whichever order leaves thr where the last code left it.  A climb empties
   // the window.  The first code climbs in steps of 8 and then 1, the later
   // ones in single steps only, because after a change of thr[6:3] vtap is
-  // still a step or more behind at the next decision.
+  // still a step or more behind at the next decision.  A climbing code is
+  // marked by its own decision at the new peak tap, taken on the way up,
+  // and leaves on the tick that steps thr back down to it: a second decision
+  // there would be a toss of the comparator's noise.
   logic       begin_run;
   logic       holding;
   logic       searching;
@@ -190,10 +192,10 @@ module zaptrel_cal (
   assign coarse_fall  = decided && !det && phase == COARSE;
   assign fine_fall    = decided && !det && phase == FINE;
   assign top_reached  = decided && climbing && det && thr == TOP_TAP;
-  assign mark         = decided && det && (phase == CHECK || (phase == SEARCH && !above));
+  assign mark         = fine_fall || (decided && det && phase == SEARCH && !above);
   assign step_up      = mark && phase == SEARCH && !entered_above;
   assign step_down    = decided && !det && phase == SEARCH && above && entered_above;
-  assign leave        = decided && (phase == CHECK ||
+  assign leave        = decided && ((phase == FINE && !det) ||
                                     (phase == START && !det) ||
                                     (phase == SEARCH && !above && (entered_above || !det)) ||
                                     (phase == SEARCH && above && !entered_above && !det));
@@ -245,8 +247,7 @@ module zaptrel_cal (
     else if (hold_over)             phase_next = START;
     else if (coarse_raise)          phase_next = COARSE;
     else if (raise || coarse_fall)  phase_next = FINE;
-    else if (fine_fall)             phase_next = CHECK;
-    else if (decided && phase == CHECK) phase_next = SEARCH;
+    else if (fine_fall)             phase_next = SEARCH;
   end
 
   // GATE ENABLES
@@ -255,7 +256,7 @@ module zaptrel_cal (
   assign threshold_enable = begin_run || raise || coarse_fall || fine_fall || step_up || step_down;
   assign state_enable     = begin_run || hold_over || (coarse_raise && phase != COARSE) ||
                             (raise && !coarse_raise && phase != FINE) || coarse_fall || fine_fall ||
-                            step_up || step_down || (decided && phase == CHECK);
+                            step_up || step_down;
   assign code_enable      = begin_run || next_code || finish;
   assign window_enable    = begin_run || mark || (raise && window_open);
 

@@ -286,12 +286,11 @@ module zaptrel_cal_tb;
         end
       end
 
-      // Mark at its own peak
+      // Marked by its decision at the new peak on the way up, and thr back
+      // down to that peak for the next code
       tap--;
-      if (trial(code, tap)) begin
-        if (code < first) first = code;
-        if (code > last) last = code;
-      end
+      if (code < first) first = code;
+      if (code > last) last = code;
     end
     if (!found || last < 0) return;
 
@@ -513,11 +512,15 @@ module zaptrel_cal_tb;
     path.set_level(4, 60.0);
     calibrate("code passed over in the window");
 
-    // The path drops after the last raise, so no mark follows.
+    // The path drops after the last raise, so no decision marks a code.  The
+    // climbing code's own decision on the way up still marks it, so the
+    // window is that code alone: an empty window cannot follow a climb.
     curve(5, 50.3);
     predict();
     path.drift_after(last_raise + 1, -5.0);
-    calibrate("empty window");
+    calibrate("path drops after the last raise");
+    check("path drops after the last raise: the climbing code, no err",
+          err === 1'b0 && code_rx == 3'(expect_code[last_raise]));
 
     // tx_en high at the request, low, then one pulse inside the hold-off
     curve(5, 77.7);
