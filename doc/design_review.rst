@@ -280,8 +280,11 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - blocks cal_code
      - The window holds the codes that reach the peak tap itself, and a
        code that climbs past it clears the window, so only codes at the
-       peak are marked.
-     - Icarus cases, best code 0, 1, 3, 6 and 7 within one code
+       peak are marked. The climbing code is marked by its own decision on
+       the way up, so the comparator's noise cannot empty the window.
+     - Icarus cases, best code 0, 1, 3, 6 and 7 within one code; calibrate
+       at tt, in four tt mismatch samples and with the tone at -13 and
+       -7 dBm (code error 0 or 1)
    * - C10
      - The p1db post script printed the top step when the compression
        measurement failed for any reason.

@@ -17,7 +17,7 @@ set ports {clk rst_n start tx_en det code_rx code_tx thr det_rst cal_en busy don
 
 proc usage {} {
     puts stderr "usage: tclsh meas/logic_current.tcl -vcd FILE ?-scope PATH? ?-from NS -to NS?\
-                 ?-workdir DIR? ?-liberty FILE? ?-rtl FILE?"
+                 ?-workdir DIR? ?-liberty FILE? ?-rtl FILE? ?-cells FILE? ?-routed DIR?"
     exit 2
 }
 
@@ -31,7 +31,9 @@ set options [dict create \
     -vcd "" -scope "" -from "" -to "" \
     -workdir [file join $root build logic_current] \
     -liberty "" \
-    -rtl [file join $root rtl zaptrel_cal.sv]]
+    -rtl [file join $root rtl zaptrel_cal.sv] \
+    -cells [file join $root rtl zaptrel_cells.v] \
+    -routed ""]
 if {[llength $argv] % 2} { usage }
 foreach {name value} $argv {
     if {![dict exists $options $name]} { usage }
@@ -53,9 +55,26 @@ if {[dict get $options -liberty] eq ""} {
 foreach tool {yosys sta iverilog vvp} {
     if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
 }
-foreach name {-vcd -liberty -rtl} {
+foreach name {-vcd -liberty -rtl -cells} {
     if {![file isfile [dict get $options $name]]} {
         fail "[string range $name 1 end] file [dict get $options $name] not found"
+    }
+}
+
+# A routed netlist and its parasitics from the flow replace the Yosys mapping
+# and the wire estimates.
+set routed [dict get $options -routed]
+if {$routed ne ""} {
+    set routed [file normalize $routed]
+    set routed_netlist [file join $routed 6_final.v]
+    set routed_spef [file join $routed 6_final.spef]
+    foreach path [list $routed_netlist $routed_spef] {
+        if {![file isfile $path]} { fail "$path not found (run make flow)" }
+    }
+    foreach name {-rtl -cells} {
+        if {[file mtime [dict get $options $name]] > [file mtime $routed_netlist]} {
+            fail "[dict get $options $name] is newer than the routed netlist (run make flow)"
+        }
     }
 }
 
@@ -523,66 +542,50 @@ if {[llength $differences]} {
 }
 
 # MAPPING
-# The behavioural clock cells of the RTL are replaced by the kit's cells, so
-# that abc neither rebuilds nor copies them.
+# The behavioural clock cells of the RTL are replaced by the kit's cells of
+# rtl/zaptrel_cells.v, which the flow reads too, so that abc neither rebuilds
+# nor copies them.
 set liberty [file normalize [dict get $options -liberty]]
 set mapped [file join $workdir mapped.v]
-set gate_map [file join $workdir clock_gate_map.v]
-set channel [open $gate_map w]
-puts $channel [string map [list @GATE_MODULE@ $clock_gate_module @GATE@ $clock_gate_cell \
-                               @NOR_MODULE@ $clock_nor_module @NOR@ $clock_nor_cell] {
-module @GATE_MODULE@ (input clock, input enable, output gated_clock);
-  @GATE@ cell (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
-endmodule
-
-module @NOR_MODULE@ (input clock, input block, output gated_clock);
-  @NOR@ cell (.A(clock), .B(block), .Y(gated_clock));
-endmodule
-
-module zaptrel_clock_and (input clock, input enable, output gated_clock);
-  sg13g2_and2_1 cell (.A(clock), .B(enable), .X(gated_clock));
-endmodule
-
-module zaptrel_root_gate (input clock, input enable, output gated_clock);
-  wire disabled;
-  sg13g2_inv_1 enable_cell (.A(enable), .Y(disabled));
-  sg13g2_or2_1 gate_cell (.A(clock), .B(disabled), .X(gated_clock));
-endmodule
-
-module zaptrel_clock_divider (input clock, input reset_n, output divided);
-  wire following, settle;
-  sg13g2_dllrq_1 low_cell (.D(divided), .GATE_N(clock), .RESET_B(reset_n), .Q(following));
-  sg13g2_dlhrq_1 high_cell (.D(following), .GATE(clock), .RESET_B(reset_n), .Q(settle));
-  sg13g2_inv_1 flip_cell (.A(settle), .Y(divided));
-endmodule
-}]
+set gate_map [file normalize [dict get $options -cells]]
+set channel [open $gate_map r]
+set gate_text [read $channel]
 close $channel
+foreach {module cell} [list $clock_gate_module $clock_gate_cell $clock_nor_module $clock_nor_cell] {
+    if {![regexp "\\ymodule\\s+$module\\y\[^;\]*;\\s*$cell\\y" $gate_text]} {
+        fail "$gate_map does not map $module onto $cell"
+    }
+}
 
-set channel [open [file join $workdir map.ys] w]
-puts $channel [join [list \
-    "read_liberty -lib $liberty" \
-    "read_verilog $gate_map" \
-    "read_slang [file normalize [dict get $options -rtl]]" \
-    "synth -top $design -flatten -nofsm" \
-    "dfflibmap -liberty $liberty" \
-    "abc -liberty $liberty" \
-    "opt_clean -purge" \
-    "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO" \
-    "setundef -zero" \
-    "opt_clean -purge" \
-    "check -assert" \
-    "tee -o [file join $workdir area.txt] stat -liberty $liberty" \
-    "write_verilog -noattr -noexpr $mapped"] \n]
-close $channel
-# abc hangs when TMPDIR is long, so yosys gets the short one.
-set env(TMPDIR) /tmp
-run [file join $workdir yosys.log] yosys -q [file join $workdir map.ys]
+if {$routed eq ""} {
+    set channel [open [file join $workdir map.ys] w]
+    puts $channel [join [list \
+        "read_liberty -lib $liberty" \
+        "read_verilog $gate_map" \
+        "read_slang [file normalize [dict get $options -rtl]]" \
+        "synth -top $design -flatten -nofsm" \
+        "dfflibmap -liberty $liberty" \
+        "abc -liberty $liberty" \
+        "opt_clean -purge" \
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO" \
+        "setundef -zero" \
+        "opt_clean -purge" \
+        "check -assert" \
+        "tee -o [file join $workdir area.txt] stat -liberty $liberty" \
+        "write_verilog -noattr -noexpr $mapped"] \n]
+    close $channel
+    # abc hangs when TMPDIR is long, so yosys gets the short one.
+    set env(TMPDIR) /tmp
+    run [file join $workdir yosys.log] yosys -q [file join $workdir map.ys]
 
-set channel [open [file join $workdir area.txt] r]
-set statistics [read $channel]
-close $channel
-if {![regexp {Chip area for module '\\?[^']*':\s*([0-9.eE+-]+)} $statistics -> area_um2]} {
-    fail "no chip area in the Yosys statistics"
+    set channel [open [file join $workdir area.txt] r]
+    set statistics [read $channel]
+    close $channel
+    if {![regexp {Chip area for module '\\?[^']*':\s*([0-9.eE+-]+)} $statistics -> area_um2]} {
+        fail "no chip area in the Yosys statistics"
+    }
+} else {
+    set mapped $routed_netlist
 }
 
 set channel [open $mapped r]
@@ -708,20 +711,23 @@ set reduced_liberty [file join $workdir reduced.lib]
 set dropped_groups [reduce_liberty $library $cells $reduced_liberty]
 
 # DATA WIRE MODEL
-if {![regexp {default_wire_load_selection\s*:\s*"?([^";\s]+)} $library -> selection]} {
-    fail "no default_wire_load_selection in $liberty"
-}
-set pattern {wire_load_selection\s*\(\s*"?NAME"?\s*\)\s*\{([^\}]*)\}}
-if {![regexp [string map [list NAME $selection] $pattern] $library -> table]} {
-    fail "wire_load_selection $selection not found in $liberty"
-}
 set wire_model ""
-foreach {- low high model} [regexp -all -inline \
-        {wire_load_from_area\s*\(\s*([0-9.eE+-]+)\s*,\s*([0-9.eE+-]+)\s*,\s*"?([^",\s)]+)"?\s*\)} \
-        $table] {
-    if {$area_um2 >= $low && $area_um2 < $high} { set wire_model $model }
+if {$routed eq ""} {
+    if {![regexp {default_wire_load_selection\s*:\s*"?([^";\s]+)} $library -> selection]} {
+        fail "no default_wire_load_selection in $liberty"
+    }
+    set pattern {wire_load_selection\s*\(\s*"?NAME"?\s*\)\s*\{([^\}]*)\}}
+    if {![regexp [string map [list NAME $selection] $pattern] $library -> table]} {
+        fail "wire_load_selection $selection not found in $liberty"
+    }
+    set wire_model ""
+    foreach {- low high model} [regexp -all -inline \
+            {wire_load_from_area\s*\(\s*([0-9.eE+-]+)\s*,\s*([0-9.eE+-]+)\s*,\s*"?([^",\s)]+)"?\s*\)} \
+            $table] {
+        if {$area_um2 >= $low && $area_um2 < $high} { set wire_model $model }
+    }
+    if {$wire_model eq ""} { fail "no wire-load model for an area of $area_um2 um2" }
 }
-if {$wire_model eq ""} { fail "no wire-load model for an area of $area_um2 um2" }
 
 # POWER
 set sta_script [file join $workdir power.tcl]
@@ -729,15 +735,19 @@ set channel [open $sta_script w]
 puts $channel [string map [list \
     @LIBERTY@ $reduced_liberty @NETLIST@ $mapped @DESIGN@ $design @ACTIVITY@ $activity_file \
     @PERIOD@ $clock_period_ns @WIRE@ [expr {$clock_wire_ff * 1e-3}] @GATE@ $clock_gate_cell \
-    @MODEL@ $wire_model @OUTPUT_LOAD@ [expr {$output_load_ff * 1e-3}]] {
+    @MODEL@ $wire_model @OUTPUT_LOAD@ [expr {$output_load_ff * 1e-3}] \
+    @SPEF@ [expr {$routed eq "" ? "" : $routed_spef}]] {
 read_liberty @LIBERTY@
 read_verilog @NETLIST@
 link_design @DESIGN@
+set spef {@SPEF@}
+if {$spef ne ""} { read_spef $spef }
 
 # CLOCK NETS
 # The root net from the clk port, the output of every clock gate and the
 # sequencer clock that feeds the gates behind the root.  No clock buffer is
-# added, because no clock net has more than a dozen sinks.
+# added, because no clock net has more than a dozen sinks.  A routed netlist
+# has its tree and wires from the flow, so only the sinks are counted.
 proc input_loads {net} {
     get_pins -quiet -of_objects $net -filter "direction==input"
 }
@@ -754,11 +764,15 @@ foreach cell [get_cells *] {
 set clock_sinks 0
 dict for {name net} $clock_nets {
     set count [llength [input_loads $net]]
-    set_load [expr {$count * @WIRE@}] $net
+    if {$spef eq ""} { set_load [expr {$count * @WIRE@}] $net }
     incr clock_sinks $count
 }
 set root_sinks [input_loads [get_nets clk]]
-set root_capacitance [expr {[llength $root_sinks] * @WIRE@}]
+if {$spef eq ""} {
+    set root_capacitance [expr {[llength $root_sinks] * @WIRE@}]
+} else {
+    set root_capacitance [[get_nets clk] wire_capacitance [sta::cmd_scene] max]
+}
 foreach sink $root_sinks {
     set cell [get_property [get_cells -of_objects $sink] ref_name]
     set lib_pin [get_lib_pins */$cell/[get_property $sink lib_pin_name]]
@@ -767,8 +781,10 @@ foreach sink $root_sinks {
 
 # LOADS AND ACTIVITY
 create_clock -name clk -period @PERIOD@ [get_ports clk]
-set_wire_load_mode top
-set_wire_load_model -name @MODEL@
+if {$spef eq ""} {
+    set_wire_load_mode top
+    set_wire_load_model -name @MODEL@
+}
 set_load @OUTPUT_LOAD@ [all_outputs]
 
 # Every driven net and every data input takes its activity from the replay.
@@ -849,19 +865,37 @@ puts [format "activity window: %.3f ns to %.3f ns (%.1f ns) of scope %s in %s" \
           [file normalize [dict get $options -vcd]]]
 puts [format "activity: all %d driven nets from a zero-delay replay of the mapped netlist,\
               whose %d outputs match the run" $estimate(driven_nets) [llength $outputs]]
-puts [format "clock network estimate: %d %s, %d sinks on %d gated clock nets with %.1f fF wire\
-              per sink, root %.1f fF on %d sinks switched at %.0f MHz" \
-          $gate_count $clock_gate_cell $estimate(clock_sinks) $estimate(clock_nets) \
-          $clock_wire_ff $root_capacitance_ff $estimate(root_sinks) [expr {$frequency_hz / 1e6}]]
+if {$routed eq ""} {
+    puts [format "clock network estimate: %d %s, %d sinks on %d gated clock nets with %.1f fF wire\
+                  per sink, root %.1f fF on %d sinks switched at %.0f MHz" \
+              $gate_count $clock_gate_cell $estimate(clock_sinks) $estimate(clock_nets) \
+              $clock_wire_ff $root_capacitance_ff $estimate(root_sinks) [expr {$frequency_hz / 1e6}]]
+} else {
+    puts [format "routed clock network: %d %s, %d sinks on %d gated clock nets, root %.1f fF\
+                  on %d sinks switched at %.0f MHz, wires from %s" \
+              $gate_count $clock_gate_cell $estimate(clock_sinks) $estimate(clock_nets) \
+              $root_capacitance_ff $estimate(root_sinks) [expr {$frequency_hz / 1e6}] $routed_spef]
+}
 puts [format "library: %s without %d unconditional internal_power groups of input pins\
               that also have state-dependent ones" [file tail $liberty] $dropped_groups]
-puts [format "data wire estimate: Liberty wire-load model %s (selection %s, mapped area %.0f um2),\
-              %.1f fF on each output port" $wire_model $selection $area_um2 $output_load_ff]
-puts [format "current split: registers %.2f uA, logic gates %.2f uA, clock gates %.2f uA,\
+if {$routed eq ""} {
+    puts [format "data wire estimate: Liberty wire-load model %s (selection %s, mapped area %.0f um2),\
+                  %.1f fF on each output port" $wire_model $selection $area_um2 $output_load_ff]
+} else {
+    puts [format "routed netlist %s with its extracted wires, %.1f fF on each output port" \
+              $routed_netlist $output_load_ff]
+}
+puts [format "current split: registers %.2f uA, logic gates %.2f uA, %s %.2f uA,\
               clock root %.2f uA" [expr {$power_w(Sequential) / $supply_v * 1e6}] \
           [expr {$power_w(Combinational) / $supply_v * 1e6}] \
+          [expr {$routed eq "" ? "clock gates" : "clock gates and tree buffers"}] \
           [expr {$power_w(Clock) / $supply_v * 1e6}] $root_ua]
 puts [format "logic_current_ua = %.2f" $total_ua]
 puts [format "logic_clock_ua = %.2f" $clock_ua]
-puts "This is an estimate from a Yosys mapping without placement or routing, at typical\
-      corner 1.20 V 25 C, with the clock wiring and data wires estimated as stated above."
+if {$routed eq ""} {
+    puts "This is an estimate from a Yosys mapping without placement or routing, at typical\
+          corner 1.20 V 25 C, with the clock wiring and data wires estimated as stated above."
+} else {
+    puts "This is from the routed netlist of the flow with its clock tree and extracted\
+          parasitics, at typical corner 1.20 V 25 C."
+}

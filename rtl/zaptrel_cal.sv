@@ -43,6 +43,7 @@ module zaptrel_cal (
   logic       entered_above;   // level at which the code was entered
   logic [2:0] window_low;
   logic [2:0] window_high;
+  logic [2:0] best_code;       // the last code that climbed
   logic [3:0] hold_count;      // dwells of hold-off, one ahead of the sequencer
 
   // CLOCKS
@@ -204,13 +205,14 @@ module zaptrel_cal (
   assign no_peak      = search_over && phase == START;
 
   // Window ends with this tick's mark, for the closing tick.  An odd sum
-  // rounds down.
+  // rounds toward the best code, the last one that climbed, which is always
+  // inside the window.
   assign low_marked   = (mark && code_rx < window_low) ? code_rx : window_low;
   assign high_marked  = (mark && code_rx > window_high) ? code_rx : window_high;
   assign window_empty = low_marked > high_marked;
   assign window_open  = window_low <= window_high;
   assign window_sum   = {1'b0, low_marked} + {1'b0, high_marked};
-  assign centre       = window_sum[3:1];
+  assign centre       = window_sum[3:1] + {2'b00, window_sum[0] && best_code > window_sum[3:1]};
 
   assign failed = abort || top_reached || no_peak || (search_over && window_empty);
   assign finish = failed || search_over;
@@ -365,12 +367,14 @@ module zaptrel_cal (
     if (!rst_n) begin
       window_low  <= 3'd7;
       window_high <= 3'd0;
+      best_code   <= DEFAULT_CODE;
     end else if (begin_run || raise) begin
       window_low  <= 3'd7;
       window_high <= 3'd0;
     end else begin
       window_low  <= low_marked;
       window_high <= high_marked;
+      if (fine_fall) best_code <= code_rx;
     end
   end
 

@@ -42,7 +42,7 @@ set image [file join $build zaptrel_cal_tb.vvp]
 file delete -force $image
 
 # COMPILE
-if {[catch {exec iverilog -g2012 -Wall -s zaptrel_cal_tb -o $image {*}$sources 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -Wall -I [file join $root tb] -s zaptrel_cal_tb -o $image {*}$sources 2>@1} message]} {
     fail "iverilog failed:\n$message"
 }
 

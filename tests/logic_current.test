@@ -86,7 +86,7 @@ test first_calibration {the estimate over the first calibration is positive and 
     list $status [expr {$total >= 20.0 && $total <= 2000.0}] \
         [expr {$clock >= 5.0 && $clock < $total}] \
         [regexp {estimate from a Yosys mapping without placement or routing} $output] \
-        [regexp {activity window: 16\.000 ns to 296\.000 ns \(280\.0 ns\)} $output] \
+        [regexp {activity window: 16\.000 ns to 288\.000 ns \(272\.0 ns\)} $output] \
         [regexp {whose 18 outputs match the run} $output]
 } -result {0 1 1 1 1 1}
 
@@ -149,6 +149,40 @@ test changed_parameter {a run whose parameter value differs from the RTL fails} 
     list [expr {$status != 0}] [regexp {HOLD_LAST 6 in the run, 7 in the RTL} $output] \
         [regexp {logic_current_ua} $output]
 } -result {1 1 0}
+
+# ROUTED NETLIST
+# make flow builds the routed netlist and its parasitics under build/flow.
+set routed [file join $root build flow results ihp-sg13g2 zaptrel_cal base]
+
+test routed_missing {a routed folder without the flow's results fails} -body {
+    lassign [estimate routed_missing -vcd $tb_vcd -routed [file join $scratch no_flow]] status output
+    list [expr {$status != 0}] [regexp {6_final\.v not found \(run make flow\)} $output] \
+        [regexp {logic_current_ua} $output]
+} -result {1 1 0}
+
+test routed_stale {RTL newer than the routed netlist fails} -body {
+    set copy [file join $scratch newer.sv]
+    file copy -force [file join $root rtl zaptrel_cal.sv] $copy
+    file mtime $copy [expr {[file mtime [file join $routed 6_final.v]] + 10}]
+    lassign [estimate routed_stale -vcd $tb_vcd -routed $routed -rtl $copy] status output
+    list [expr {$status != 0}] [regexp {newer than the routed netlist} $output] \
+        [regexp {logic_current_ua} $output]
+} -result {1 1 0}
+
+# The routed netlist adds the clock tree to the mapping, so it draws more
+# than the estimate, and its replay must still give the run's outputs.
+test routed_calibration {the routed figure over the first calibration exceeds the estimate} -body {
+    lassign [estimate routed -vcd $tb_vcd -routed $routed] status output
+    set total [expr {[regexp -line {^logic_current_ua = ([0-9.]+)$} $output -> value] ? $value : -1}]
+    set clock [expr {[regexp -line {^logic_clock_ua = ([0-9.]+)$} $output -> value] ? $value : -1}]
+    lassign [estimate routed_reference -vcd $tb_vcd] - reference
+    set estimate [expr {[regexp -line {^logic_current_ua = ([0-9.]+)$} $reference -> value] ? $value : -1}]
+    puts "first calibration, routed: logic_current_ua = $total, logic_clock_ua = $clock (estimate $estimate)"
+    list $status [expr {$estimate > 0.0 && $total > $estimate && $total <= 2000.0}] \
+        [expr {$clock >= 5.0 && $clock < $total}] \
+        [regexp {routed netlist of the flow with its clock tree and extracted parasitics} $output] \
+        [regexp {whose 18 outputs match the run} $output]
+} -result {0 1 1 1 1}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -114,9 +114,14 @@ make cal-mismatch  # calibrate under four mismatch seeds at ss_hot and ff_cold
 make crossings  # settle, p1db and the rail-missing case at the crossings of crossing/crossing.toml
 make cal-tx-fall  # calibrate at tt with tx_en high through reset, falling at 120 ns
 make pictures   # the layout pictures in doc/
+make logic-bench   # the logic's self-checking bench and reset test through signoff
+make model-sparams    # Touchstone files of the model in both states, every code and corner
+make model-cal-sweep  # the model's loss per code and the code picked over tone level and vthr
+make plots      # the datasheet plots in doc/plots/ from a whole run's folders
+make touchstone # Touchstone files of the calibrated switch per corner, read back by scikit-rf
 ```
 
-`make main` prints every figure of the calibrate bench at tt and a line for each row it judges there, and it exits non-zero while any of those rows is missed or not measured (at present every one is, because the calibration at tt ends with err).
+`make main` prints every figure of the calibrate bench at tt and a line for each row it judges there, and it exits non-zero while any of those rows is missed or not measured (at present cal_current and the stretch rows).
 
 `.ci/run` installs the system packages, runs `make test`, then `signoff run` whole on signoff/rx_cell.toml, signoff/tx_cell.toml and signoff/zaptrel.toml, and prints signoff/pending.
 
@@ -130,10 +135,12 @@ scikit-rf is installed from PyPI into build/venv for the peer check only.
 | spice/ | zaptrel.spice, the assembly with the lumped inductors, inverters and the drawn cells' wiring resistance |
 | layout/ | Magic scripts of rx_cell and tx_cell, the finger merge of their extraction, the picture script |
 | rtl/ | zaptrel_cal.sv and its clock gates |
-| tb/ | Icarus test of zaptrel_cal |
-| bench/ | calibrate, p1db and settle benches, the d_cosim wrapper, the detector and comparator bench, the cells' off-state decks |
+| tb/ | Icarus test of zaptrel_cal, the self-checking logic bench and its path model, the reset test |
+| model/ | Verilog-A shunt and bank elements, the model's cells, parameter extraction |
+| flow/ | the OpenROAD flow script, its configuration and SDC for zaptrel_cal |
+| bench/ | calibrate, p1db, settle, model, logic and flow benches, the d_cosim wrapper, the detector and comparator bench, the cells' off-state decks |
 | meas/ | Tcl measurements (package zaptrel::meas) and the logic current estimate |
 | signoff/ | configurations, locked limits, pending list |
 | crossing/ | corners at the crossings of the specification's ranges, run outside CI |
 | tests/ | tcltest files, test decks, planted faults, scikit-rf peer check |
-| doc/ | design review, design notes, layout pictures |
+| doc/ | datasheet and its plots (doc/plots.py), design review, design notes, layout pictures |

@@ -97,3 +97,14 @@ root gate's enable against clk, decide against root_clock at the sequencer
 NOR and the hold-off AND, searching falling ahead of decide as the gate
 shuts, the control gate's extra delay behind the code gate, and the ripple
 counter's four clocks.
+
+## After the search stopped re-checking the climbing code
+With the climbing code marked by its decision on the way up and the
+window's centre rounded toward the search's best code (three more
+registers), the Icarus test's typical calibration takes 272 ns and its
+estimate is 112.0 uA. The whole switch at tt, extracted core, draws 164.6 uA
+during its calibration: vdd 38.3 uA, vddh 4.2 uA, vthr 3.8 uA and a logic
+estimate of 118.3 uA over 264 ns (`signoff sim signoff/zaptrel.toml
+calibrate --corner tt`, 2026-12-23, before the rounding change, which does
+not move that run's outcome). The four tt mismatch samples give 161.7 to
+172.9 uA.

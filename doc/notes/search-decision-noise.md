@@ -30,6 +30,19 @@ second run ended the same way.
    by 8 and then 1 from tap 0. The Icarus test passes with the case "best
    code passed over" now checking the single steps.
 
+3. No re-check of the code that climbs. Its decision at the new peak tap,
+   taken on the way up, marks it, and the tick that finds the tap above
+   too high steps thr back down and moves to the next code. A dwell per
+   climb goes, and the window can no longer be empty after a climb, so the
+   Icarus case that dropped the path after the last raise now ends on the
+   climbing code without err. With attempt 2 kept, tt and all four tt
+   mismatch samples calibrate (code error 0, 0, 0, 1 and 0) and so do the
+   tones at -13 and -7 dBm (`signoff sim signoff/zaptrel.toml calibrate
+   --corner tt`, `make cal-tone`, extracted core, 2026-12-23).
+
 ## Where it stands
-See the README's results for the calibrate runs of attempt 2. The decision
-noise itself stays over its budget (detector_repeatability in signoff/pending).
+The search now ends on a code at every corner run so far (see the README's
+results). The decision noise itself stays over its budget
+(detector_repeatability in signoff/pending), so the codes marked beside the
+climbing one are still a draw, and a climb on a noisy decision can move the
+peak by a step.
