@@ -29,13 +29,15 @@ First review
        27 GHz loss has a shallow minimum at code 1 to 2 at tt, because the
        bank's on switches add loss with every code while the wide passband
        retunes slowly (see doc/notes/bank-loss-slope.md).
-     - calibrate.contrast_db and cal_code at tt; other corners open
+     - calibrate.contrast_db and cal_code at every corner and in the tt
+       mismatch samples
    * - R2
      - The detector's gain moves 3 to 5 dB over temperature and process, more
        than a coarse threshold ladder covers.
      - blocks cal_code
      - thr[6:0] selects equal-ratio taps of a resistor string from vthr.
-     - cal_code at ss_hot, ss_cold and ff_cold with one vthr (open)
+     - cal_code at every corner with one vthr; make cal-tone (-13 and
+       -7 dBm at tt); make model-cal-sweep (vthr within 10 %, model)
    * - R3
      - A window cut off at code 0 or 7 pulls its centre toward code 4.
      - blocks cal_code
@@ -91,21 +93,22 @@ First review
      - The first sweep starts before the receive arm has settled.
      - blocks cal_code
      - A 64 ns hold-off in the receive state.
-     - Icarus test (hold-off length and restart); a calibrate run started
-       right after tx_en falls is open
+     - Icarus test (hold-off length and restart); make cal-tx-fall (tx_en
+       falling at 120 ns, code error 0)
    * - R12
      - vdd at 1.08 V against vddh at 3.63 V is in no corner.
      - margin on settle
      - The level shifter's pull-downs (8 um by 0.45 um) are far stronger
        than its pull-ups (0.5 um by 1 um), and pre-drivers keep the latch
        nodes light.
-     - make crossings, corner ss_cold_split_supply (built, not run yet,
-       listed)
+     - make crossings, corner ss_cold_split_supply (settle 40.0 ns; p1db
+       does not start there, listed)
    * - R13
      - hv bank switches cannot give +/-12 % at Q 25.
      - transmit loss, no row
      - The transmit bank has its own budget of +/-9 % at Q 12.
-     - model bench (open)
+     - model bench (transmit bank steps printed per corner); the model's
+       transmit state is wrong and listed (model_transmit_state)
    * - R14
      - The longest run threatens the CI time.
      - CI time
@@ -150,9 +153,10 @@ Second review
      - blocks cal_code
      - err is set when the top tap (127) is reached with det still 1. The
        7-bit string's span is sized for gain, loss, tone and offset
-       together. Mismatch seeds at ff_cold and ss_hot are built as make
-       cal-mismatch and not run yet.
-     - Icarus test (top tap reached); corner mismatch listed
+       together.
+     - Icarus test (top tap reached); make cal-mismatch (every ss_hot seed
+       and two ff_cold seeds calibrate, two ff_cold seeds gave no figure,
+       listed)
    * - S4
      - The detector cannot tell the settle clock from the decide clock, and
        det is read a clock early.
@@ -170,9 +174,14 @@ Second review
      - The logic's current leaves out its clock tree and wires.
      - blocks cal_current
      - The estimate adds the clock pins, a buffer per eight sinks and 2 fF
-       of wire per sink, and a wire-load model on data nets. The estimate
-       from the routed netlist comes with the flow.
-     - calibrate.cal_logic_clock_ua; routed estimate open
+       of wire per sink, and a wire-load model on data nets. The routed
+       netlist of the flow, read with its parasitics, gives 300.0 uA for the
+       Icarus test's typical calibration against 112.0 uA from the mapping,
+       almost all of it in a clock tree of 36 buffers
+       (doc/notes/flow-sequencer-latency.md). calibrate still prints the
+       mapping's figure.
+     - meas/logic_current.tcl -routed (tests/logic_current.test);
+       calibrate's use of it listed (routed_logic_current)
 
 Review of the first cut
 -----------------------
@@ -211,8 +220,10 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
        a string of at most 4.9 uA, and vdd, vddh and vthr counted together.
        The logic was reworked a fourth time (latched divider, an OR root gate,
        split clock gates and counts), from 137.8 to 108.7 uA in the Icarus
-       test's typical calibration. Still over the row after four recorded
-       attempts, because the standard-cell sequencer alone is near 85 uA
+       test's typical calibration. At tt the whole switch draws 164.6 uA,
+       of which 118.3 uA is the logic's estimate. Still over the row after
+       four recorded attempts, because the standard-cell sequencer alone is
+       near 85 uA, and the routed netlist reads far higher
        (doc/notes/cal-current.md).
      - calibrate.cal_current_ua with its parts (cal_vdd_ua, cal_vddh_ua,
        cal_vthr_ua, cal_logic_ua) at tt; open in signoff/pending
@@ -251,9 +262,10 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
      - blocks cal_current
      - Only registers that change are clocked, behind clock gates, and the
        search visits each code once, climbing the threshold in steps of
-       eight and then one. The estimate is 108.7 uA for the Icarus test's
-       typical calibration, over the 65 uA share. A transistor divider and
-       root gate would remove at most 24.6 uA of it.
+       eight and then one. The estimate is 112.0 uA for the Icarus test's
+       typical calibration, over the 65 uA share, and the routed netlist
+       gives 300.0 uA. A transistor divider and root gate would remove at
+       most 24.6 uA of the estimate.
      - calibrate.cal_logic_ua at tt; open in signoff/pending
    * - C7
      - An on transmit bank gate sat at vddh, 3.63 V at ff_cold, so the
@@ -272,8 +284,9 @@ blocks and of the receive sweep. Its findings changed the plan where stated.
        0.119 to 0.147 dB over 16.7 dB at every corner, with 122 devices in
        the detector instead of 452, which halved the calibration
        transient's CPU time (doc/notes/detector-dac-settling.md).
-     - calibrate.peak_tap at every corner; make cal-tone at -13 and -7 dBm
-       (not run yet, listed)
+     - calibrate.peak_tap at every corner (24 to 104 in the runs of
+       2026-12-23); make cal-tone at -13 and -7 dBm (peak taps 48 and 96,
+       code error 0)
    * - C9
      - A window one step below the peak marked four codes or more on a flat
        curve, which pulled the result two codes from a best code at 0 or 7.

@@ -45,57 +45,71 @@ rx_cell and tx_cell are drawn (layout/), and every bench simulates their extract
 
 ## Results
 
-Every figure below comes from the extracted core: rx_cell and tx_cell from their layouts, with the fingers of each RF device merged and the cells' wiring resistance in the assembly, and the other blocks as schematics. The figures come from `.ci/run` on a clean clone of commit 248dd22 with an empty HOME (2026-12-23), which ended SIGNOFF OPEN for zaptrel and SIGNOFF PASS for rx_cell and tx_cell. The calibrate figures of that run repeat those of `signoff sim signoff/zaptrel.toml calibrate --corner tt,ss_hot,ss_cold,ff_cold --samples 0` and `--corner tt --samples 4` on the same design, whose folders were read for the tables below. The later commits change documents only. Schematic figures of this circuit at every corner were not run this session. The corners are tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 2.97 V, 85 C), ss_cold (1.08 V, 2.97 V, -40 C) and ff_cold (1.32 V, 3.63 V, -40 C).
+Every figure below comes from the extracted core: rx_cell and tx_cell from their layouts, with the fingers of each RF device merged and the cells' wiring resistance in the assembly, and the other blocks as schematics. Unless a row names another run, the figures come from `.ci/run` on a clean clone of commit 41953f0 with an empty HOME (2026-12-23), which ended SIGNOFF PASS for rx_cell and tx_cell and SIGNOFF OPEN for zaptrel (open: cal_current, flow_setup and tx_p1db, as listed; the three planted faults caught). Later commits change documents and the text of signoff/pending only. Schematic figures of this circuit were not run. The corners are tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 2.97 V, 85 C), ss_cold (1.08 V, 2.97 V, -40 C) and ff_cold (1.32 V, 3.63 V, -40 C). doc/datasheet.md has the same figures with the plots.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| Receive loss, 24 to 30 GHz, calibrated code | at most 5.0 dB | 3.40 dB (a) | not measured (b); 4.15 dB in the two tt samples that calibrate | 4.25 dB (ff_cold) | met at three corners, open at tt |
-| Receive loss, stretch | at most 4.0 dB | 3.40 dB (a) | (b) | 4.25 dB (ff_cold) | missed |
-| Isolation, antenna to receive port, transmit state | at least 20 dB | 37.0 dB (a) | (b); 35.0 dB in the samples | 30.4 dB (ss_hot) | met at three corners, open at tt |
-| Antenna return loss, both states (stretch) | at least 10 dB | 6.7 dB (a) | (b) | 5.8 dB (ss_cold) | missed |
+| Receive loss, 24 to 30 GHz, calibrated code | at most 5.0 dB | 3.40 dB (a) | 4.15 dB | 4.25 dB (ff_cold) | met |
+| Receive loss, stretch | at most 4.0 dB | 3.40 dB (a) | 4.15 dB | 4.25 dB (ff_cold) | missed (stretch) |
+| Isolation, antenna to receive port, transmit state | at least 20 dB | 37.0 dB (a) | 35.0 dB | 30.4 dB (ss_hot) | met |
+| Antenna return loss, both states (stretch) | at least 10 dB | 6.7 dB (a) | 6.8 dB | 5.8 dB (ss_cold) | missed (stretch) |
 | Transmit input P1dB at 27 GHz, ss_hot | at least 10 dBm | | | above 28 dBm (bound; no 1 dB drop inside the steps, nor up to 34 dBm in a longer run) | not measured, listed |
 | hv stress at 14 dBm, transmit (project row) | at most 3.63 V | | | 3.09 V (ff_cold) | met |
-| Control edge to envelope within 0.5 dB | at most 50 ns | 35.0 ns (c) | 33.6 ns | 42.6 ns (ss_hot); 38.0 ns at ss_cold, 22.5 ns at ff_cold | met |
-| Calibrated code against the least-loss code | at most 1 | | (b) | 1 (ff_cold: code 1 for 0); 0 at ss_hot and ss_cold | met at three corners, open at tt |
-| The same under four fixed mismatch seeds, tt | at most 1 | | 0 in samples 2 and 4; samples 1 and 3 end with err (b) | | missed, listed |
-| Centre-frequency error at the reset code | reported | | (b) | -1624 MHz (ss_hot), +233 MHz (ff_cold) | |
-| Centre-frequency error at the calibrated code | reported | | (b) | +412 MHz (ss_hot), +1467 MHz (ff_cold) | |
-| Current from both rails during calibration, tt | at most 120 uA | | (b); 161 and 165 uA in the samples | 154 to 163 uA at the other corners | missed, listed |
-| 27 GHz receive loss after its own calibration, whole circuit, tt | at most 5.0 dB | | (b); 3.81 dB in the samples | | open |
-| The same at every corner | at most 5.0 dB | | (b) | 3.95 dB (ss_hot) | met at three corners, open at tt |
-| Model against transistors; logic bench, reset test and flow | | | | | not built, listed |
+| Control edge to envelope within 0.5 dB | at most 50 ns | 35.0 ns (b) | 33.6 ns | 42.6 ns (ss_hot); 38.0 ns at ss_cold, 22.5 ns at ff_cold | met |
+| Calibrated code against the least-loss code | at most 1 | | 0 | 1 (ff_cold: code 1 for 0) | met |
+| The same under four fixed mismatch seeds, tt | at most 1 | | 0, 0, 1, 0 | | met |
+| Centre-frequency error at the reset code | reported | | -735 MHz | -1624 MHz (ss_hot) | |
+| Centre-frequency error at the calibrated code | reported | | +1112 MHz | +1467 MHz (ff_cold) | |
+| Current from both rails during calibration, tt | at most 120 uA | | 169.6 uA | | missed, listed |
+| 27 GHz receive loss after its own calibration, whole circuit, tt | at most 5.0 dB | | 3.82 dB | | met |
+| The same at every corner | at most 5.0 dB | | 3.82 dB | 3.95 dB (ss_hot) | met |
+| Verilog-A model against transistors, 27 GHz receive loss at code 4 | at most 0.3 dB | | 0.153 dB | 0.249 dB (ss_hot) | met |
+| Logic self-checking bench, failures | 0 | | 0 (216 calibrations, loss per code from the model at tt) | | met |
+| Logic outputs unknown after reset | 0 | | 0 | | met |
+| Routed logic, violations | 0 | | 0 | | met |
+| Routed logic, setup slack, slow and fast corners, 5% derate | at least 0 ns | | +0.769 ns fast | -0.583 ns slow (1.08 V, 125 C) | missed, listed |
+| Routed logic, hold slack | at least 0 ns | | 0.304 ns slow | 0.129 ns fast | met |
 
-(a) Receive-state .sp of the schematic with the RF cards before the cells were drawn, with the calibrate bench's fixture, at code 4 (isolation at code 3), 2026-12-23. (b) At tt, and in mismatch samples 1 and 3, the calibration ends with err on an empty window: the code that set the peak tap fails its own re-check at that tap, because the detector's decision noise is about 0.6 of a step rms (doc/notes/search-decision-noise.md). The 128-tap detector calibrated at tt and in every tt sample, and failed at the other three corners. (c) `signoff sim` of the settle bench at tt on the schematic with the RF cards, 2026-12-23.
+(a) Receive-state .sp of the schematic with the RF cards before the cells were drawn, with the calibrate bench's fixture, at code 4 (isolation at code 3), 2026-12-23. (b) `signoff sim` of the settle bench at tt on the schematic with the RF cards, 2026-12-23.
 
-The calibrations that ended without err:
+The calibrations of that run:
 
-| Figure | ss_hot | ss_cold | ff_cold | tt sample 2 | tt sample 4 |
-|---|---|---|---|---|---|
-| Least-loss and calibrated code | 0, 0 | 0, 0 | 0, 1 | 0, 0 | 0, 0 |
-| Calibration contrast (contrast_db) | 0.342 dB | 0.269 dB | 0.071 dB | 0.159 dB | 0.157 dB |
-| Peak tap | 53 | 64 | 88 | 81 | 48 |
-| Calibration time, busy to done | 336 ns | 304 ns | 320 ns | 320 ns | 288 ns |
-| Current during calibration: vdd, vddh, vthr | 29.3, 3.7, 3.5 uA | 26.7, 3.6, 3.5 uA | 46.3, 4.0, 4.4 uA | 37.8, 3.8, 3.9 uA | 35.5, 4.0, 3.9 uA |
-| Logic estimate (Yosys mapping, this run's activity) | 117.2 uA | 121.8 uA | 108.3 uA | 115.5 uA | 121.3 uA |
-| Total | 153.8 uA | 155.6 uA | 162.9 uA | 160.9 uA | 164.7 uA |
-| Current after done (14 to 34 ns after done) | 8.8 uA | 7.9 uA | 21.8 uA | 5.4 uA | 5.8 uA |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Least-loss and calibrated code | 0, 0 | 0, 0 | 0, 0 | 0, 1 |
+| Calibration contrast (contrast_db) | 0.156 dB | 0.342 dB | 0.269 dB | 0.071 dB |
+| Peak tap | 72 | 53 | 64 | 88 |
+| Calibration time, busy to done | 264 ns | 304 ns | 272 ns | 304 ns |
+| Current during calibration: vdd, vddh, vthr | 38.3, 4.2, 3.8 uA | 30.4, 4.0, 3.5 uA | 28.0, 3.8, 3.5 uA | 47.0, 4.1, 4.3 uA |
+| Logic estimate (Yosys mapping, this run's activity) | 123.3 uA | 130.0 uA | 131.8 uA | 116.6 uA |
+| Total | 169.6 uA | 167.9 uA | 167.1 uA | 172.1 uA |
+| Current after done (14 to 34 ns after done) | 5.5 uA | 8.7 uA | 7.7 uA | 21.8 uA |
+
+The four tt mismatch samples give code errors 0, 0, 1 and 0, peak taps 68, 81, 88 and 48, and 166.5 to 178.9 uA during calibration. Where a calibration ends on code 1, the current after done holds the tail of the transmit bank's code change on vddh (about 18 uA in that window, falling to 2.8 uA 100 ns after done). The logic's figure is the Yosys mapping's. The routed netlist of the flow, read by OpenSTA with its parasitics, gives 300.0 uA for the Icarus test's typical calibration against 112.0 uA from the mapping, almost all of it a clock tree of 36 buffers (doc/notes/flow-sequencer-latency.md), so the calibration's true current is higher still than the table shows.
+
+Records outside CI (make targets), run from the working tree just before 41953f0, whose logic rounded an odd window down instead of toward the best code (none of these runs ended on an odd window, so none would change):
+
+| Run | Result |
+|---|---|
+| `make cal-tone` (tt, tone at -13 and -7 dBm) | both calibrate to code 0 (code error 0), peak taps 48 and 96, rx_tone_loss 3.815 and 3.816 dB, 175.9 and 163.6 uA |
+| `make cal-tx-fall` (tt, tx_en high through reset, falling at 120 ns) | calibrates to code 0 (code error 0), 328 ns busy to done; 278.0 uA over busy, because busy covers the transmit-to-receive switch (vddh 101.8 uA) |
+| `make cal-mismatch` (ss_hot and ff_cold, four seeds each) | ss_hot nominal and seeds 1 to 4: code error 0 every time, 155.0 to 169.7 uA; ff_cold nominal 1, seed 1 0, seed 2 1; ff_cold seed 3 stopped at 2.95 ps with timestep too small (its deck with chgtol 1e-15, run by hand, calibrated to code 1 without err); ff_cold seed 4 ended its calibration at code 0 without err (from its VCD) but gave no figures, because the RTL changed while it ran (doc/notes/cal-mismatch-ff-cold-start.md) |
+| `make crossings` | settle 28.6 ns (ss -40 C, fast passives), 41.4 ns (ff 85 C, low supplies), 40.0 ns (ss -40 C, vdd 1.08 V against vddh 3.63 V); p1db at ff 85 C: rating 22.0 dBm, no compression to 28 dBm; p1db at both ss -40 C crossings stops at 1.5 ps with timestep too small, also with chgtol 1e-15; detcmp at ff 85 C: no wrong decision, noise estimate 1.07 mV against a third of a step of 0.47 mV; detcmp at both ss -40 C crossings withholds its figures, because its stair check fails |
+| rail_missing bench of crossing/crossing.toml | antenna to tx isolation 35.8 dB with vdd at 0 V, 9.1 dB with vddh at 0 V against 20 dB (doc/notes/vddh-missing.md) |
+| `make model-sparams`, `make model-cal-sweep` | 64 Touchstone files of the model (the transmit ones wrong, doc/notes/model-transmit-state.md); the model's pick is code 0, or a tie that holds code 0, at every tone level and vthr within 10 % at every corner |
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Transmit power rating: input power at which the first hv device reaches 3.63 V | 19.4 dBm at ff_cold, 22.1 dBm at ss_hot | p1db bench, clean-clone run of 248dd22 |
-| Peak hv voltages at 14 dBm, ff_cold | 3.07 V gate-source, 3.09 V gate-drain, 1.69 V drain-source, 4.88 V drain-body | p1db bench, same run |
-| CI wall time | 1891 s (31.5 minutes) on 8 cores, of which 1612 s in the switch's benches; not measured on 2 cores | `.ci/run` on the clean clone above |
+| Transmit power rating: input power at which the first hv device reaches 3.63 V | 19.4 dBm at ff_cold, 22.1 dBm at ss_hot | p1db bench, the CI run above |
+| CI wall time | 3209 s (53.5 minutes) on 8 cores, over the 30 minute aim; not measured on 2 cores | `.ci/run` on the clean clone above |
+| OpenROAD flow | 6.5 minutes wall, 360 to 398 s of CPU and 842 MB peak on one core | `tclsh flow/run.tcl`, 2026-12-23 |
 | Wiring resistance inside the drawn cells | rx_cell: RF 0.267, acg 0.197, ground 0.268 ohm; tx_cell: RF 0.219, mid 0.285, acg 0.166, ground 0.273 ohm | `make layouts` (layout scripts, squares and vias at typical sheet resistance) |
 | Cell areas | rx_cell 5326 um2, tx_cell 7626 um2 | `make layouts` |
-| Off-state Q of the cell at 27 GHz, code 4 | rx_cell 32.6 at tt, 24.4 at ss_hot; tx_cell 17.3 and 14.1 (Magic's own extraction, finger by finger) | signoff/rx_cell.toml and tx_cell.toml, clean-clone run of 248dd22 |
-| CPU time of a calibration transient | a 20 ns transient of the whole switch takes 32 s with the segmented DAC against 74 s with the 128-tap one; one calibrate run took about 25 minutes with nine sharing the machine | ngspice analysis time of a deck taken from a calibrate run folder; the `signoff sim` runs above |
+| CPU time of a calibration transient | a 20 ns transient of the whole switch takes 32 s; one calibrate run took about 25 minutes with eight or nine sharing the machine | ngspice analysis time of a deck taken from a calibrate run folder; the `signoff sim` runs of 2026-12-23 |
 | Peak memory of one calibrate run, tt | 377 MB | `signoff sim` of calibrate at tt with the first cut's detector, 2026-12-23 (not measured again) |
-| Detector and comparator at tt | DAC steps 0.119 to 0.147 dB over 16.7 dB at every corner; string at most 4.87 uA from vthr; detector 14.6 uA; comparator 8.7 uA; no wrong decision in the repeat run; noise estimate 1.08 mV against a third of a step of 0.57 mV at the trip tap | `make detcmp`, 2026-12-23, schematic; the step table from an operating point of every code at the four corners |
-| Crossings (`make crossings`) | settle 28.6 ns (ss -40 C, fast passives), 41.4 ns (ff 85 C, low supplies), 40.0 ns (ss -40 C, vdd 1.08 V against vddh 3.63 V); p1db at ff 85 C: rating 22.0 dBm, no compression to 28 dBm; p1db at both ss -40 C crossings stopped in its first picoseconds (before the deck took chgtol 1e-15, not run again) | `make crossings`, 2026-12-23 |
-| Power-up with a rail at 0 V, antenna to tx isolation | 35.8 dB with vdd at 0 V; 9.1 dB with vddh at 0 V, against 20 dB (doc/notes/vddh-missing.md) | rail_missing bench of crossing/crossing.toml |
-| Not run | make cal-mismatch, make cal-tone, make cal-tx-fall | listed in signoff/pending |
+| Detector and comparator at tt | DAC steps 0.119 to 0.147 dB over 16.7 dB at every corner; string at most 4.87 uA from vthr; detector 14.6 uA; comparator 8.7 uA; no wrong decision in the repeat run; noise estimate 1.08 mV against a third of a step of 0.57 mV at the trip tap | `make detcmp`, 2026-12-23, schematic |
 
 ## Sign-off
 
