@@ -87,7 +87,7 @@ The calibrations of that run:
 
 The four tt mismatch samples give code errors 0, 0, 1 and 0, peak taps 68, 81, 88 and 48, and 166.5 to 178.9 uA during calibration. Where a calibration ends on code 1, the current after done holds the tail of the transmit bank's code change on vddh (about 18 uA in that window, falling to 2.8 uA 100 ns after done). The logic's figure is the Yosys mapping's. The routed netlist of the flow, read by OpenSTA with its parasitics, gives 300.0 uA for the Icarus test's typical calibration against 112.0 uA from the mapping, almost all of it a clock tree of 36 buffers (doc/notes/flow-sequencer-latency.md), so the calibration's true current is higher still than the table shows.
 
-Records outside CI (make targets), run from the working tree just before 41953f0, whose logic rounded an odd window down instead of toward the best code (none of these runs ended on an odd window, so none would change):
+Records outside CI (make targets), run from the working tree just before 41953f0, whose logic rounded an odd window down instead of toward the best code. A replay of each run's recorded logic inputs into both versions of the logic in Icarus gives the same code in all but three: ss_hot seed 2, ff_cold seed 4 and the -13 dBm tone end on code 1 instead of 0 with the present logic (windows of codes 0 and 1 whose last climbing code is 1), a code error of 1, still within the row:
 
 | Run | Result |
 |---|---|

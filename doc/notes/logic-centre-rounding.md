@@ -26,7 +26,13 @@ rounds up in 76 of its calibrations, all within one code of the least-loss
 code (`signoff sim signoff/zaptrel.toml logic --corner tt`, 2026-12-23).
 Codes within one tap of each other reach the same peak, and the first of
 them in the visiting order (4, 5, 7, 6, 2, 3, 1, 0) climbs, so on this
-curve the best code is often 1 or 2 rather than 0. The eight calibrate runs
-at tt of the same day (nominal, four mismatch samples, two tone levels and
-the run after tx_en falls) all ended on windows where the two roundings
-agree.
+curve the best code is often 1 or 2 rather than 0. The calibrate runs made
+with the earlier logic were replayed into both versions in Icarus from the
+logic inputs in their VCDs (the earlier logic reproduces every recorded
+code). Three of the twelve that finished end on code 1 instead of code 0
+with the new rounding: ss_hot seed 2 and ff_cold seed 4 of make cal-mismatch
+and the -13 dBm run of make cal-tone, each a window of codes 0 and 1 whose
+last climbing code is 1. Their least-loss code is 0, so the code error
+becomes 1, within the row. The whole run of the new logic gives code error
+0 at tt, ss_hot and ss_cold, 1 at ff_cold and 0, 0, 1, 0 in the tt mismatch
+samples (`.ci/run` on a clean clone of 41953f0).
