@@ -129,6 +129,7 @@ make crossings  # settle, p1db and the rail-missing case at the crossings of cro
 make cal-tx-fall  # calibrate at tt with tx_en high through reset, falling at 120 ns
 make pictures   # the layout pictures in doc/
 make logic-bench   # the logic's self-checking bench and reset test through signoff
+make flow       # the OpenROAD flow on zaptrel_cal (part of make all, about 6.5 minutes)
 make model-sparams    # Touchstone files of the model in both states, every code and corner
 make model-cal-sweep  # the model's loss per code and the code picked over tone level and vthr
 make plots      # the datasheet plots in doc/plots/ from a whole run's folders
@@ -137,7 +138,7 @@ make touchstone # Touchstone files of the calibrated switch per corner, read bac
 
 `make main` prints every figure of the calibrate bench at tt and a line for each row it judges there, and it exits non-zero while any of those rows is missed or not measured (at present cal_current and the stretch rows).
 
-`.ci/run` installs the system packages, runs `make test`, then `signoff run` whole on signoff/rx_cell.toml, signoff/tx_cell.toml and signoff/zaptrel.toml, and prints signoff/pending.
+`.ci/run` installs the system packages, checks for the tools no registry serves (OpenVAF and the OpenROAD flow among them), runs `make setup` (which builds everything, the flow included) and `make test`, then `signoff run` whole on signoff/rx_cell.toml, signoff/tx_cell.toml and signoff/zaptrel.toml, and prints signoff/pending.
 
 scikit-rf is installed from PyPI into build/venv for the peer check only.
 
