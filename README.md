@@ -140,7 +140,7 @@ make touchstone # Touchstone files of the calibrated switch per corner, read bac
 
 `.ci/run` installs the system packages, checks for the tools no registry serves (OpenVAF and the OpenROAD flow among them), runs `make setup` (which builds everything, the flow included) and `make test`, then `signoff run` whole on signoff/rx_cell.toml, signoff/tx_cell.toml and signoff/zaptrel.toml, and prints signoff/pending.
 
-scikit-rf is installed from PyPI into build/venv for the peer check only.
+scikit-rf (the peer check and the Touchstone read check) and matplotlib (doc/plots.py) are installed from PyPI into build/venv.
 
 ## Files
 
