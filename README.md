@@ -39,7 +39,7 @@ rx_cell and tx_cell are drawn (layout/), and every bench simulates their extract
 | det_rst | in | 1.2 V | 1 holds the detector's integrator in reset (settle clock) |
 | cal_en | in | 1.2 V | 1 powers the detector, the threshold string and the comparator |
 | clk | in | 1.2 V | 250 MHz clock; the comparator decides on the edge that ends a decide clock |
-| vthr | in | analog | threshold reference |
+| vthr | in | analog | threshold reference, 0.40 V from a source of 200 ohm or less |
 | det | out | 1.2 V | comparator decision, 1 when the detected power exceeds the threshold, held for a dwell |
 | vdd, vddh, vss | supply | | 1.2 V, 3.3 V, ground |
 
@@ -58,7 +58,7 @@ Every figure below comes from the extracted core: rx_cell and tx_cell from their
 | Control edge to envelope within 0.5 dB | at most 50 ns | 35.0 ns (b) | 33.6 ns | 42.6 ns (ss_hot); 38.0 ns at ss_cold, 22.5 ns at ff_cold | met |
 | Calibrated code against the least-loss code | at most 1 | | 0 | 1 (ff_cold: code 1 for 0) | met |
 | The same under four fixed mismatch seeds, tt | at most 1 | | 0, 0, 1, 0 | | met |
-| Centre-frequency error at the reset code | reported | | -735 MHz | -1624 MHz (ss_hot) | |
+| Centre-frequency error at the reset code (midpoint of the frequencies 1 dB above the least loss) | reported | | -735 MHz | -1624 MHz (ss_hot) | |
 | Centre-frequency error at the calibrated code | reported | | +1112 MHz | +1467 MHz (ff_cold) | |
 | Current from both rails during calibration, tt | at most 120 uA | | 169.6 uA | | missed, listed |
 | 27 GHz receive loss after its own calibration, whole circuit, tt | at most 5.0 dB | | 3.82 dB | | met |

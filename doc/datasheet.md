@@ -39,7 +39,7 @@ rx_cell and tx_cell are drawn in Magic. Inductors, inverters and the other block
 | det_rst | in | 1.2 V | 1 holds the detector's integrator in reset |
 | cal_en | in | 1.2 V | 1 powers the detector, the threshold string and the comparator |
 | clk | in | 1.2 V | 250 MHz clock |
-| vthr | in | analog | threshold reference |
+| vthr | in | analog | threshold reference, 0.40 V from a source of 200 ohm or less |
 | det | out | 1.2 V | comparator decision, 1 when the detected power exceeds the threshold |
 | vdd, vddh, vss | supply | | 1.2 V, 3.3 V, ground |
 
@@ -96,7 +96,7 @@ Every figure in this table is from W, extracted core. The worst corner is the on
 | Control edge to envelope within 0.5 dB (settle) | at most 50 ns | 33.6 ns | not run | not run | 42.6 ns, ss_hot | not run | not run | met |
 | Calibrated code against least-loss code (cal_code) | at most 1 | 0 | not run | not run | 1, ff_cold | not run | not run | met |
 | The same, four tt mismatch seeds (cal_code_mismatch) | at most 1 | 1, seed 3 | not run | not run | row held at tt only | n/a | n/a | met |
-| Centre-frequency error, reset code (f0_before) | reported | -735 MHz | not run | not run | -1624 MHz, ss_hot | not run | not run | reported, -1624 to +233 MHz |
+| Centre-frequency error (midpoint of the frequencies 1 dB above the least loss), reset code (f0_before) | reported | -735 MHz | not run | not run | -1624 MHz, ss_hot | not run | not run | reported, -1624 to +233 MHz |
 | Centre-frequency error, calibrated code (f0_after) | reported | +1112 MHz | not run | not run | +1467 MHz, ff_cold | not run | not run | reported, +408 to +1467 MHz |
 | Current from both rails during calibration (cal_current) | at most 120 uA, tt only | 169.6 uA | not run | not run | row held at tt only | n/a | n/a | unmet, 169.6 uA |
 | 27 GHz receive loss after its own calibration, tt (main_tt) | at most 5.0 dB | 3.82 dB | not run | not run | row held at tt only | n/a | n/a | met |
