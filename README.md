@@ -104,6 +104,7 @@ Other figures:
 |---|---|---|
 | Transmit power rating: input power at which the first hv device reaches 3.63 V | 19.4 dBm at ff_cold, 22.1 dBm at ss_hot | p1db bench, the CI run above |
 | CI wall time | 3209 s (53.5 minutes) on 8 cores, over the 30 minute aim; not measured on 2 cores | `.ci/run` on the clean clone above |
+| CI CPU time | 194.8 minutes of user plus sys (192.9 + 1.8), over the 150 minute budget; 44.7 minutes wall on 8 cores, not timed on 2 cores | `time .ci/run` on a clean clone of 18c0f10 with an empty HOME, 2026-12-25 (same outcome as the run above) |
 | OpenROAD flow | 6.5 minutes wall, 360 to 398 s of CPU and 842 MB peak on one core | `tclsh flow/run.tcl`, 2026-12-23 |
 | Wiring resistance inside the drawn cells | rx_cell: RF 0.267, acg 0.197, ground 0.268 ohm; tx_cell: RF 0.219, mid 0.285, acg 0.166, ground 0.273 ohm | `make layouts` (layout scripts, squares and vias at typical sheet resistance) |
 | Cell areas | rx_cell 5326 um2, tx_cell 7626 um2 | `make layouts` |
